@@ -1,0 +1,61 @@
+* benlift in its bench: supplies, inputs, the row, the reset bus and the bench controller
+
+.include ../spice/benlift.spice
+.include ../spice/row.spice
+
+* supplies
+vdda vdda_src 0 {vdd}
+rdda vdda_src vdda 0.5
+vddl vddl_src 0 {vddl}
+rddl vddl_src vddl 0.5
+
+* clock, power-down and reference
+vclk clk_src 0 pulse(0 {vdd} 5n 1n 1n 24n 50n)
+rclk clk_src clk 50
+vpd pd_src 0 pwl(0 {vdd} 200n {vdd} 201n 0)
+rpd pd_src pd 50
+vref vref_src 0 1.2
+rref vref_src vref 1k
+
+xdut vdda vddl 0 vref clk pd row rowg ready vboost benlift
+
+* row and its reset bus
+xrow rowg bus 0 row
+vbus bus_src 0 {vdd}
+rbus bus_src bus 20
+
+* bench controller, standing for the chip's timing generator: it arms 1 us after READY and issues the 500 ns
+* row reset at the third comparator firing after that, so two whole ripple periods precede it and the droop starts
+* from the lower edge of the ripple
+abridge [ready] [ready_d] ready_bridge
+.model ready_bridge adc_bridge(in_low={0.45*vddl} in_high={0.55*vddl})
+apump [xdut.pump] [pump_d] pump_bridge
+.model pump_bridge adc_bridge(in_low={0.45*vdd} in_high={0.55*vdd})
+aarm ready_d arm_d arm_delay
+.model arm_delay d_buffer(rise_delay=1u fall_delay=1n)
+aclear arm_d clear_d gate_inv
+.model gate_inv d_inverter(rise_delay=1n fall_delay=1n)
+ahigh high_d tie_high
+.model tie_high d_pullup
+afire1 high_d pump_d NULL clear_d fire1_d NULL fire_ff
+afire2 fire1_d pump_d NULL clear_d fire2_d NULL fire_ff
+afire3 fire2_d pump_d NULL clear_d fire3_d NULL fire_ff
+.model fire_ff d_dff(clk_delay=1n set_delay=1n reset_delay=1n)
+apulse fire3_d fire3_late pulse_delay
+.model pulse_delay d_buffer(rise_delay=500n fall_delay=1n)
+aend fire3_late fire3_late_n gate_inv
+arow [fire3_d fire3_late_n] row_d row_and
+.model row_and d_and(rise_delay=1n fall_delay=1n)
+adac [row_d] [row_src] row_dac
+.model row_dac dac_bridge(out_low=0 out_high={vdd} t_rise=1n t_fall=1n)
+rrowin row_src row 50
+
+* integration nodes start discharged
+.ic v(xrow.n1)=0 v(xrow.n2)=0 v(xrow.n3)=0 v(xrow.n4)=0 v(xrow.n5)=0 v(xrow.n6)=0 v(xrow.n7)=0 v(xrow.n8)=0
++ v(xrow.n9)=0 v(xrow.n10)=0 v(xrow.n11)=0 v(xrow.n12)=0 v(xrow.n13)=0 v(xrow.n14)=0 v(xrow.n15)=0 v(xrow.n16)=0
++ v(xrow.n17)=0 v(xrow.n18)=0 v(xrow.n19)=0 v(xrow.n20)=0 v(xrow.n21)=0 v(xrow.n22)=0 v(xrow.n23)=0 v(xrow.n24)=0
++ v(xrow.n25)=0 v(xrow.n26)=0 v(xrow.n27)=0 v(xrow.n28)=0 v(xrow.n29)=0 v(xrow.n30)=0 v(xrow.n31)=0 v(xrow.n32)=0
++ v(xrow.n33)=0 v(xrow.n34)=0 v(xrow.n35)=0 v(xrow.n36)=0 v(xrow.n37)=0 v(xrow.n38)=0 v(xrow.n39)=0 v(xrow.n40)=0
++ v(xrow.n41)=0 v(xrow.n42)=0 v(xrow.n43)=0 v(xrow.n44)=0 v(xrow.n45)=0 v(xrow.n46)=0 v(xrow.n47)=0 v(xrow.n48)=0
++ v(xrow.n49)=0 v(xrow.n50)=0 v(xrow.n51)=0 v(xrow.n52)=0 v(xrow.n53)=0 v(xrow.n54)=0 v(xrow.n55)=0 v(xrow.n56)=0
++ v(xrow.n57)=0 v(xrow.n58)=0 v(xrow.n59)=0 v(xrow.n60)=0 v(xrow.n61)=0 v(xrow.n62)=0 v(xrow.n63)=0 v(xrow.n64)=0

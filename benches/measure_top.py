@@ -1,0 +1,196 @@
+"""Figures of the top bench from the waveforms that its deck writes (top.dat)."""
+
+import os
+import sys
+
+import numpy as np
+
+ARM_DELAY = 1e-6
+SAMPLE_DELAY = 100e-9
+RECOVERY_BAND = 0.020
+COLUMNS = 64
+
+NAMES = {
+    "vboost": "v(vboost)", "ready": "v(ready)", "pump": "v(xdut.pump)", "row": "v(row)", "rowg": "v(rowg)",
+    "en": "v(xdut.en)", "pd": "v(pd)", "bus": "v(bus_src)", "vddl": "v(vddl_src)",
+}
+
+
+class MeasureError(Exception):
+    pass
+
+
+def load(path):
+    """The columns of a wrdata file written with wr_singlescale and wr_vecnames, by vector name."""
+    try:
+        with open(path) as handle:
+            header = handle.readline().split()
+            rows = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from None
+    if not header or header[0] != "time":
+        raise MeasureError(f"{path}: the first line is not a header that starts with time")
+    if not rows:
+        raise MeasureError(f"{path}: no data")
+    for number, row in enumerate(rows, 2):
+        if len(row) != len(header):
+            raise MeasureError(f"{path}, line {number}: {len(row)} fields where the header has {len(header)}")
+    try:
+        table = np.array(rows, dtype=float)
+    except ValueError as error:
+        raise MeasureError(f"{path}: {error}") from None
+    if not np.all(np.isfinite(table)):
+        raise MeasureError(f"{path}: a value is not finite")
+    if np.any(np.diff(table[:, 0]) < 0):
+        raise MeasureError(f"{path}: time runs backwards")
+    return {name.lower(): table[:, index] for index, name in enumerate(header)}
+
+
+def vector(data, name):
+    try:
+        return data[name]
+    except KeyError:
+        raise MeasureError(f"the waveforms lack {name}") from None
+
+
+def bias_vector(data):
+    found = [name for name in data if name.startswith("@") and name.endswith("[ids]")]
+    if len(found) != 1:
+        raise MeasureError(f"expected one bias current vector, found {len(found)}")
+    return data[found[0]]
+
+
+def crossings(time, signal, low, high, rising=True):
+    """Times at which the signal passes the middle of low and high, counted only after it was beyond the far one."""
+    if not rising:
+        signal, low, high = -signal, -high, -low
+    middle = (low + high) / 2
+    found, armed = [], signal[0] < low
+    for index in range(1, len(signal)):
+        if signal[index] < low:
+            armed = True
+        elif armed and signal[index] >= high:
+            start = index
+            while start > 0 and signal[start - 1] >= middle:
+                start -= 1
+            if start == 0:
+                found.append(time[0])
+            else:
+                t0, t1, v0, v1 = time[start - 1], time[start], signal[start - 1], signal[start]
+                found.append(t0 + (middle - v0) * (t1 - t0) / (v1 - v0))
+            armed = False
+    return found
+
+
+def value_at(time, signal, when):
+    if not time[0] <= when <= time[-1]:
+        raise MeasureError(f"{when * 1e6:.4f} us lies outside the run")
+    return float(np.interp(when, time, signal))
+
+
+def window(time, signal, start, stop):
+    inside = (time >= start) & (time <= stop)
+    if not inside.any():
+        raise MeasureError(f"no sample between {start * 1e6:.4f} and {stop * 1e6:.4f} us")
+    return time[inside], signal[inside]
+
+
+def mean_between(time, signal, start, stop):
+    """Time-weighted mean over [start, stop], with the ends interpolated."""
+    points = np.concatenate(([start], time[(time > start) & (time < stop)], [stop]))
+    values = np.interp(points, time, signal)
+    return float(np.sum((values[1:] + values[:-1]) / 2 * np.diff(points)) / (stop - start))
+
+
+def measure(data):
+    time = vector(data, "time")
+    vboost, ready, pump = (vector(data, NAMES[key]) for key in ("vboost", "ready", "pump"))
+    row, rowg, en, pd = (vector(data, NAMES[key]) for key in ("row", "rowg", "en", "pd"))
+    vdda = float(np.median(vector(data, NAMES["bus"])))
+    vddl = float(np.median(vector(data, NAMES["vddl"])))
+    bias = np.abs(bias_vector(data))
+    end = time[-1]
+    figures = {}
+
+    # power-down release and READY
+    releases = crossings(time, pd, 0.45 * vdda, 0.55 * vdda, rising=False)
+    if not releases:
+        raise MeasureError("PD never falls")
+    t_release = releases[0]
+    rises = [t for t in crossings(time, ready, 0.45 * vddl, 0.55 * vddl) if t > t_release]
+    if not rises:
+        raise MeasureError("READY never rises after PD release")
+    if ready[-1] < 0.55 * vddl:
+        raise MeasureError("READY is not high at the end of the run")
+    t_ready = rises[-1]
+    figures["ready_pulses_early"] = len(rises) - 1
+    figures["t_ready_us"] = (t_ready - t_release) * 1e6
+
+    # level over two whole ripple periods
+    fires = [t for t in crossings(time, pump, 0.45 * vdda, 0.55 * vdda) if t >= t_ready + ARM_DELAY]
+    if len(fires) < 3:
+        raise MeasureError(f"{len(fires)} comparator firings after the arm time, where three are needed")
+    level = mean_between(time, vboost, fires[0], fires[2])
+    figures["level_v"] = level
+    figures["ripple_period_us"] = (fires[2] - fires[0]) / 2 * 1e6
+    figures["ready_err_pct"] = abs(value_at(time, vboost, t_ready) - level) / level * 100
+
+    # row reset
+    row_rises = [t for t in crossings(time, row, 0.45 * vdda, 0.55 * vdda) if t > t_ready]
+    row_falls = [t for t in crossings(time, row, 0.45 * vdda, 0.55 * vdda, rising=False) if row_rises and t > row_rises[0]]
+    if not row_rises or not row_falls:
+        raise MeasureError("no whole ROW pulse after READY")
+    t_row, t_row_end = row_rises[0], row_falls[0]
+    pulse_time, pulse_v = window(time, vboost, t_row, t_row_end)
+    lowest = int(np.argmin(pulse_v))
+    figures["droop_mv"] = (level - pulse_v[lowest]) * 1e3
+    threshold = level - RECOVERY_BAND
+    if pulse_v[lowest] >= threshold:
+        figures["recover_ns"] = 0.0
+    else:
+        after_time, after_v = window(time, vboost, pulse_time[lowest], end)
+        upward = crossings(after_time, after_v, threshold, threshold)
+        if not upward:
+            raise MeasureError("the output never comes back within the recovery band")
+        figures["recover_ns"] = (upward[0] - t_row) * 1e9
+
+    # reset nodes after the switch opens
+    high = value_at(time, rowg, t_row + 0.9 * (t_row_end - t_row))
+    gate_falls = [t for t in crossings(time, rowg, 0.45 * high, 0.55 * high, rising=False) if t > t_row]
+    if not gate_falls:
+        raise MeasureError("ROWG never falls after the row pulse")
+    sample = gate_falls[0] + SAMPLE_DELAY
+    errors = [abs(vdda - value_at(time, vector(data, f"v(xrow.n{column})"), sample)) for column in range(1, COLUMNS + 1)]
+    worst = int(np.argmax(errors))
+    figures["reset_err_mv"] = errors[worst] * 1e3
+    figures["reset_worst_column"] = worst + 1
+
+    # ripple window
+    figures["vmin_v"] = float(window(time, vboost, t_ready, end)[1].min())
+    figures["vmax_v"] = float(window(time, vboost, t_release, end)[1].max())
+
+    # comparator bias at the first pump clock against its final value
+    enables = [t for t in crossings(time, en, 0.45 * vdda, 0.55 * vdda) if t > t_release]
+    if not enables:
+        raise MeasureError("EN never rises")
+    final = bias[-1]
+    if final <= 0:
+        raise MeasureError("the comparator bias current is zero at the end")
+    figures["bias_ratio"] = value_at(time, bias, enables[0]) / final
+    return figures
+
+
+def main(arguments):
+    path = arguments[1] if len(arguments) > 1 else os.path.join(os.environ.get("SIGNOFF_DIR", "."), "top.dat")
+    try:
+        figures = measure(load(path))
+    except MeasureError as error:
+        print(f"measure_top: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

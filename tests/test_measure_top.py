@@ -1,0 +1,154 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import measure_top  # noqa: E402
+
+BIAS = "@n.xdut.xcmp.xmtail.nsg13_hv_nmos[ids]"
+
+
+def ramp(time, points):
+    """Piecewise-linear waveform through (time, value) points, flat outside them."""
+    times, values = zip(*points)
+    return np.interp(time, times, values)
+
+
+def waveforms(glitch=False, column_errors=None):
+    """A run with known answers: release at 200.5 ns, READY at 1.7005 us, firings each microsecond from 2 us on,
+    a row at 5.0025 us, a sawtooth between 3.30 and 3.33 V (level 3.315 V) and a droop to 3.25 V."""
+    time = np.round(np.arange(0, 9e-6 + 0.5e-9, 0.5e-9), 15)
+    data = {"time": time}
+    data["v(pd)"] = ramp(time, [(200e-9, 1.8), (201e-9, 0.0)])
+    ready = [(1.7e-6, 0.0), (1.701e-6, 1.2)]
+    if glitch:
+        ready = [(0.5e-6, 0.0), (0.501e-6, 1.2), (0.53e-6, 1.2), (0.531e-6, 0.0)] + ready
+    data["v(ready)"] = ramp(time, ready)
+    data["v(xdut.en)"] = ramp(time, [(0.9e-6, 0.0), (0.901e-6, 1.8)])
+    data[BIAS] = ramp(time, [(0.6e-6, 0.0), (1.0e-6, 5e-6)])
+    data["v(bus_src)"] = np.full_like(time, 1.8)
+    data["v(vddl_src)"] = np.full_like(time, 1.2)
+
+    pump = []
+    for start in (2e-6, 3e-6, 4e-6, 5e-6):
+        pump += [(start - 0.5e-9, 0.0), (start + 0.5e-9, 1.8), (start + 20e-9, 1.8), (start + 21e-9, 0.0)]
+    data["v(xdut.pump)"] = ramp(time, pump)
+
+    boost = [(0.2e-6, 0.0), (1.5e-6, 3.45), (1.6e-6, 3.40), (1.7005e-6, 3.40), (3e-6 - 1e-12, 3.30)]
+    for start in (3e-6, 4e-6):
+        boost += [(start, 3.33), (start + 1e-6 - 1e-12, 3.30)]
+    boost += [(5e-6, 3.33), (5.002e-6, 3.33), (5.052e-6, 3.25), (5.152e-6, 3.33), (9e-6, 3.33)]
+    data["v(vboost)"] = ramp(time, boost)
+    data["v(row)"] = ramp(time, [(5.002e-6, 0.0), (5.003e-6, 1.8), (5.502e-6, 1.8), (5.503e-6, 0.0)])
+    data["v(rowg)"] = ramp(time, [(5.005e-6, 0.0), (5.006e-6, 3.3), (5.505e-6, 3.3), (5.506e-6, 0.0)])
+
+    errors = column_errors or {37: 0.012}
+    for column in range(1, 65):
+        error = errors.get(column, 0.001)
+        data[f"v(xrow.n{column})"] = ramp(time, [(5.006e-6, 0.0), (5.4e-6, 1.8 - error)])
+    return data
+
+
+def write(path, data):
+    names = list(data)
+    table = np.column_stack([data[name] for name in names])
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in table:
+            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+    return path
+
+
+def test_known_answer():
+    figures = measure_top.measure(waveforms())
+    assert figures["t_ready_us"] == pytest.approx(1.5, abs=1e-3)
+    assert figures["ready_pulses_early"] == 0
+    assert figures["level_v"] == pytest.approx(3.315, abs=2e-4)
+    assert figures["ripple_period_us"] == pytest.approx(1.0, abs=1e-3)
+    assert figures["ready_err_pct"] == pytest.approx(100 * 0.085 / 3.315, abs=0.01)
+    assert figures["droop_mv"] == pytest.approx(65.0, abs=0.3)
+    assert figures["recover_ns"] == pytest.approx(5108.25 - 5002.5, abs=1.0)
+    assert figures["reset_err_mv"] == pytest.approx(12.0, abs=0.01)
+    assert figures["reset_worst_column"] == 37
+    assert figures["vmin_v"] == pytest.approx(3.25, abs=1e-4)
+    assert figures["vmax_v"] == pytest.approx(3.45, abs=1e-4)
+    assert figures["bias_ratio"] == pytest.approx(0.75, abs=0.005)
+
+
+@pytest.mark.parametrize("errors, column, expected", [
+    ({1: 0.015, 64: 0.004}, 1, 15.0),
+    ({1: 0.004, 64: 0.015}, 64, 15.0),
+    ({10: -0.018, 20: 0.010}, 10, 18.0),
+    ({10: 0.010, 20: -0.018}, 20, 18.0),
+])
+def test_worst_column_in_either_order(errors, column, expected):
+    figures = measure_top.measure(waveforms(column_errors=errors))
+    assert figures["reset_worst_column"] == column
+    assert figures["reset_err_mv"] == pytest.approx(expected, abs=0.01)
+
+
+def test_early_ready_pulse_is_counted_and_skipped():
+    figures = measure_top.measure(waveforms(glitch=True))
+    assert figures["ready_pulses_early"] == 1
+    assert figures["t_ready_us"] == pytest.approx(1.5, abs=1e-3)
+
+
+def test_recovery_needs_a_crossing_after_the_minimum():
+    data = waveforms()
+    time = data["time"]
+    late = time > 5.052e-6
+    data["v(vboost)"][late] = 3.25
+    with pytest.raises(measure_top.MeasureError, match="recovery band"):
+        measure_top.measure(data)
+
+
+def test_too_few_firings():
+    data = waveforms()
+    data["v(xdut.pump)"][data["time"] > 3.5e-6] = 0.0
+    with pytest.raises(measure_top.MeasureError, match="firings"):
+        measure_top.measure(data)
+
+
+def test_missing_vector():
+    data = waveforms()
+    del data["v(xrow.n17)"]
+    with pytest.raises(measure_top.MeasureError, match="xrow.n17"):
+        measure_top.measure(data)
+
+
+def run(path):
+    return subprocess.run([sys.executable, str(ROOT / "benches/measure_top.py"), str(path)], capture_output=True, text=True)
+
+
+def test_command_prints_figures(tmp_path):
+    done = run(write(tmp_path / "top.dat", waveforms()))
+    assert done.returncode == 0, done.stderr
+    assert "reset_err_mv = 12" in done.stdout
+
+
+def test_missing_file_fails(tmp_path):
+    done = run(tmp_path / "absent.dat")
+    assert done.returncode != 0 and "cannot read" in done.stderr
+
+
+def test_garbled_line_fails(tmp_path):
+    path = write(tmp_path / "top.dat", waveforms())
+    lines = path.read_text().split("\n")
+    lines[100] = lines[100].replace("e", "x", 1)
+    path.write_text("\n".join(lines))
+    done = run(path)
+    assert done.returncode != 0
+
+
+def test_short_line_fails(tmp_path):
+    path = write(tmp_path / "top.dat", waveforms())
+    lines = path.read_text().split("\n")
+    lines[50] = " ".join(lines[50].split()[:-1])
+    path.write_text("\n".join(lines))
+    done = run(path)
+    assert done.returncode != 0 and "fields" in done.stderr
