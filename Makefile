@@ -7,7 +7,7 @@ LEAVES := clkgen doubler reservoir divider comp rowdrv pdsw lsup lsdn lgate
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 SEQ := build/seq/benlift_seq.spice
 
-.PHONY: all netlists seq test logic-test top plots clean
+.PHONY: all deps netlists seq test logic-test top clean
 
 all: netlists seq
 
@@ -31,8 +31,16 @@ $(SEQ): logic/benlift_seq.sv logic/synth.ys logic/to_spice.py
 logic-test:
 	$(MAKE) -C logic test
 
-test: all logic-test
+deps:
+	$(PYTHON) -m pip install -q -r requirements.txt
+
+test: deps all logic-test
 	$(PYTHON) -m pytest -q tests
+
+# the main job: the whole macro from power-down at the typical corner, and its plot
+top: deps all
+	signoff sim signoff/benlift.toml top --corner tt
+	$(PYTHON) doc/plot_top.py build/signoff/benlift.sim.top/spec/top/tt/top.dat doc/top_tt.png
 
 clean:
 	rm -rf build
