@@ -1,4 +1,5 @@
 PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 KIT_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 PYTHON ?= python3
@@ -23,7 +24,7 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) $(wildcard xschem/*.
 
 seq: $(SEQ)
 
-$(SEQ): logic/benlift_seq.sv logic/synth.ys logic/to_spice.py
+$(SEQ): logic/benlift_seq.sv logic/synth.ys logic/map.tcl logic/to_spice.py
 	@mkdir -p build/seq
 	TMPDIR=/tmp yosys -q -l build/seq/synth.log -s logic/synth.ys
 	$(PYTHON) logic/to_spice.py build/seq/benlift_seq.json $(KIT_SPICE) $@

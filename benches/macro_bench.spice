@@ -50,6 +50,17 @@ adac [row_d] [row_src] row_dac
 .model row_dac dac_bridge(out_low=0 out_high={vdd} t_rise=1n t_fall=1n)
 rrowin row_src row 50
 
+* end-of-run marks: 300 ns after the row pulse for top, one row period after it for avg
+afinish fire3_late finish_d finish_delay
+.model finish_delay d_buffer(rise_delay=300n fall_delay=1n)
+aperiod fire3_d period_d period_delay
+.model period_delay d_buffer(rise_delay=12.9u fall_delay=1n)
+adone [finish_d period_d] [finish period_end] mark_dac
+.model mark_dac dac_bridge(out_low=0 out_high=1 t_rise=1n t_fall=1n)
+
+* XSPICE devices would otherwise cut trtol to 1 for the whole circuit and double its timepoints
+.option xtrtol=7
+
 * integration nodes start discharged
 .ic v(xrow.n1)=0 v(xrow.n2)=0 v(xrow.n3)=0 v(xrow.n4)=0 v(xrow.n5)=0 v(xrow.n6)=0 v(xrow.n7)=0 v(xrow.n8)=0
 + v(xrow.n9)=0 v(xrow.n10)=0 v(xrow.n11)=0 v(xrow.n12)=0 v(xrow.n13)=0 v(xrow.n14)=0 v(xrow.n15)=0 v(xrow.n16)=0

@@ -23,7 +23,13 @@ module benlift_seq #(
   logic [1:0] reset_sync;
   logic core_rst_n;
 
-  always_ff @(posedge clk or negedge rst_n)
+  // the clock stops high once ready is set, so the sequencer draws nothing after wake-up; ready rises while clk
+  // is high and falls only in reset, so the OR never makes a short pulse
+  logic clock;
+
+  assign clock = clk | ready;
+
+  always_ff @(posedge clock or negedge rst_n)
     if (!rst_n) reset_sync <= 2'b00;
     else reset_sync <= {reset_sync[0], 1'b1};
 
@@ -32,7 +38,7 @@ module benlift_seq #(
   logic [1:0] lpump_sync;
   logic fired;
 
-  always_ff @(posedge clk or negedge core_rst_n)
+  always_ff @(posedge clock or negedge core_rst_n)
     if (!core_rst_n) lpump_sync <= 2'b00;
     else lpump_sync <= {lpump_sync[0], lpump};
 
@@ -45,7 +51,7 @@ module benlift_seq #(
 
   assign blanked = count < CountWidth'(N_BLANK);
 
-  always_ff @(posedge clk or negedge core_rst_n)
+  always_ff @(posedge clock or negedge core_rst_n)
     if (!core_rst_n) begin
       state <= Settle;
       count <= '0;

@@ -32,6 +32,11 @@ module benlift_seq_tb;
     return !((at >= first_low && at <= first_high) || (at >= second_low && at <= second_high));
   endfunction
 
+  // icarus reports $isunknown of a concatenation as true on known values, so reduce with xor
+  function automatic logic unknown_outputs();
+    return (^{en, ready}) === 1'bx;
+  endfunction
+
   task automatic scenario(string name, int low_a, int high_a, int low_b, int high_b, int ready_edge);
     int errors = 0;
 
@@ -42,7 +47,7 @@ module benlift_seq_tb;
 
     rst_n = 1'b0;
     repeat (2) @(negedge clk);
-    if ((^{en, ready}) === 1'bx) x_outputs++;
+    if (unknown_outputs()) x_outputs++;
     if (en !== 1'b0 || ready !== 1'b0) errors++;
 
     rst_n = 1'b1;
@@ -72,7 +77,7 @@ module benlift_seq_tb;
   initial begin
     #1 rst_n = 1'b0;
     #1;
-    if ((^{en, ready}) === 1'bx) begin
+    if (unknown_outputs()) begin
       x_outputs++;
       failed++;
       $display("FAIL outputs unknown in reset");
