@@ -3,26 +3,42 @@
 .include ../spice/benlift.spice
 .include ../spice/row.spice
 
-* supplies
-vdda vdda_src 0 {vdd}
+* supplies ramp up with PD held high, so the run starts from zero with no operating point
+vdda vdda_src 0 pwl(0 0 50n {vdd})
 rdda vdda_src vdda 0.5
-vddl vddl_src 0 {vddl}
+vddl vddl_src 0 pwl(0 0 50n {vddl})
 rddl vddl_src vddl 0.5
 
 * clock, power-down and reference
-vclk clk_src 0 pulse(0 {vdd} 5n 1n 1n 24n 50n)
+vclk clk_src 0 pulse(0 {vdd} 105n 1n 1n 24n 50n)
 rclk clk_src clk 50
-vpd pd_src 0 pwl(0 {vdd} 200n {vdd} 201n 0)
+vpd pd_src 0 pwl(0 0 50n {vdd} 200n {vdd} 201n 0)
 rpd pd_src pd 50
-vref vref_src 0 1.2
+vref vref_src 0 pwl(0 0 50n 1.2)
 rref vref_src vref 1k
 
 xdut vdda vddl 0 vref clk pd row rowg ready vboost benlift
 
 * row and its reset bus
 xrow rowg bus 0 row
-vbus bus_src 0 {vdd}
+vbus bus_src 0 pwl(0 0 50n {vdd})
 rbus bus_src bus 20
+
+* breakpoints every 0.5 ns while VDDLS ramps up: at ss_cold the sequencer's cells powering up stop ngspice on a
+* timestep too small with the normal step control, and a global step cap would slow the whole run
+vpace pace 0 pwl(0 0
++ 200n 0 200.5n 1 201n 0 201.5n 1 202n 0 202.5n 1 203n 0 203.5n 1 204n 0 204.5n 1 205n 0 205.5n 1
++ 206n 0 206.5n 1 207n 0 207.5n 1 208n 0 208.5n 1 209n 0 209.5n 1 210n 0 210.5n 1 211n 0 211.5n 1
++ 212n 0 212.5n 1 213n 0 213.5n 1 214n 0 214.5n 1 215n 0 215.5n 1 216n 0 216.5n 1 217n 0 217.5n 1
++ 218n 0 218.5n 1 219n 0 219.5n 1 220n 0 220.5n 1 221n 0 221.5n 1 222n 0 222.5n 1 223n 0 223.5n 1
++ 224n 0 224.5n 1 225n 0 225.5n 1 226n 0 226.5n 1 227n 0 227.5n 1 228n 0 228.5n 1 229n 0 229.5n 1
++ 230n 0 230.5n 1 231n 0 231.5n 1 232n 0 232.5n 1 233n 0 233.5n 1 234n 0 234.5n 1 235n 0 235.5n 1
++ 236n 0 236.5n 1 237n 0 237.5n 1 238n 0 238.5n 1 239n 0 239.5n 1 240n 0 240.5n 1 241n 0 241.5n 1
++ 242n 0 242.5n 1 243n 0 243.5n 1 244n 0 244.5n 1 245n 0 245.5n 1 246n 0 246.5n 1 247n 0 247.5n 1
++ 248n 0 248.5n 1 249n 0 249.5n 1 250n 0 250.5n 1 251n 0 251.5n 1 252n 0 252.5n 1 253n 0 253.5n 1
++ 254n 0 254.5n 1 255n 0 255.5n 1 256n 0 256.5n 1 257n 0 257.5n 1 258n 0 258.5n 1 259n 0 259.5n 1
++ 260n 0)
+rpace pace 0 1meg
 
 * bench controller, standing for the chip's timing generator: it arms 1 us after READY and issues the 500 ns
 * row reset at the third comparator firing after that, so two whole ripple periods precede it and the droop starts
