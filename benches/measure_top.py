@@ -16,6 +16,10 @@ NAMES = {
 }
 
 
+MACRO_NETS = ["vdda", "vddl", "0", "vref", "clk", "pd", "row", "rowg", "ready", "vboost"]
+DEVICES = ("sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos")
+
+
 class MeasureError(Exception):
     pass
 
@@ -180,10 +184,80 @@ def measure(data):
     return figures
 
 
+def subcircuits(paths):
+    """{name: (ports, [(instance, nodes, model)])} of the SPICE files, with continuation lines joined."""
+    found, inside = {}, None
+    for path in paths:
+        try:
+            text = open(path).read()
+        except OSError as error:
+            raise MeasureError(f"cannot read {path}: {error}") from None
+        for line in text.replace("\n+", " ").split("\n"):
+            words = [word for word in line.split() if "=" not in word]
+            if not words or words[0].startswith("*"):
+                continue
+            head = words[0].lower()
+            if head == ".subckt":
+                inside = words[1].lower()
+                found[inside] = ([word.lower() for word in words[2:]], [])
+            elif head == ".ends":
+                if inside is None:
+                    raise MeasureError(f"{path}: .ends with no .subckt")
+                inside = None
+            elif inside and head[0] == "x":
+                found[inside][1].append((head, [word.lower() for word in words[1:-1]], words[-1].lower()))
+        if inside is not None:
+            raise MeasureError(f"{path}: .subckt {inside} has no .ends")
+    return found
+
+
+def devices(parts, top, instance, nets, prefix=""):
+    """(name, [top-level node of each terminal]) of every MOS under one instance of top."""
+    ports, elements = parts[top]
+    if len(ports) != len(nets):
+        raise MeasureError(f"{instance} connects {len(nets)} nodes to {top}, which has {len(ports)} ports")
+    names = dict(zip(ports, nets))
+    path = f"{prefix}{instance}."
+    for name, nodes, model in elements:
+        mapped = [names.get(node, f"{path}{node}") for node in nodes]
+        if model in DEVICES:
+            yield f"{path}{name}", mapped
+        elif model in parts:
+            yield from devices(parts, model, name, mapped, path)
+
+
+def device_voltage(data, parts, instance, model, nets):
+    """Largest voltage between two terminals of any device whose nodes were all saved, and how many were."""
+    time = data["time"]
+    worst, where, counted = 0.0, "", 0
+    for name, nodes in devices(parts, model, instance, nets):
+        waves = [np.zeros_like(time) if node in ("0", "gnd") else data.get(f"v({node})") for node in nodes]
+        if any(wave is None for wave in waves):
+            continue
+        counted += 1
+        for first in range(len(waves)):
+            for second in range(first + 1, len(waves)):
+                peak = float(np.max(np.abs(waves[first] - waves[second])))
+                if peak > worst:
+                    worst, where = peak, name
+    if not counted:
+        raise MeasureError("no device has all of its nodes among the saved vectors")
+    return worst, where, counted
+
+
 def main(arguments):
     path = arguments[1] if len(arguments) > 1 else os.path.join(os.environ.get("SIGNOFF_DIR", "."), "top.dat")
+    folder = os.path.dirname(os.path.abspath(path))
     try:
-        figures = measure(load(path))
+        data = load(path)
+        figures = measure(data)
+        parts = subcircuits([os.path.join(folder, "run.sp"), os.path.join(folder, "cells.spice")])
+        if "benlift" not in parts:
+            raise MeasureError("the run's netlist has no .subckt benlift")
+        worst, where, counted = device_voltage(data, parts, "xdut", "benlift", MACRO_NETS)
+        figures["vdev_max_v"] = worst
+        figures["vdev_devices"] = counted
+        print(f"largest device voltage on {where}")
     except MeasureError as error:
         print(f"measure_top: {error}", file=sys.stderr)
         return 1

@@ -126,9 +126,16 @@ def run(path):
 
 
 def test_command_prints_figures(tmp_path):
-    done = run(write(tmp_path / "top.dat", waveforms()))
+    netlist(tmp_path)
+    done = run(write(tmp_path / "top.dat", device_waves(3.9, 0.0)))
     assert done.returncode == 0, done.stderr
     assert "reset_err_mv = 12" in done.stdout
+    assert "vdev_max_v = 3.9" in done.stdout and "vdev_devices = 2" in done.stdout
+
+
+def test_command_fails_without_the_run_netlist(tmp_path):
+    done = run(write(tmp_path / "top.dat", device_waves(3.9, 0.0)))
+    assert done.returncode != 0 and "run.sp" in done.stderr
 
 
 def test_missing_file_fails(tmp_path):
@@ -152,3 +159,46 @@ def test_short_line_fails(tmp_path):
     path.write_text("\n".join(lines))
     done = run(path)
     assert done.returncode != 0 and "fields" in done.stderr
+
+
+def netlist(tmp_path):
+    (tmp_path / "run.sp").write_text((ROOT / "tests/cases/top_run.sp").read_text())
+    (tmp_path / "cells.spice").write_text((ROOT / "tests/cases/top_cells.spice").read_text())
+    return measure_top.subcircuits([tmp_path / "run.sp", tmp_path / "cells.spice"])
+
+
+def device_waves(top_peak, low_peak):
+    data = waveforms()
+    time = data["time"]
+    data["v(vdda)"] = np.full_like(time, 1.8)
+    data["v(xdut.xpair.top)"] = ramp(time, [(1e-6, 1.8), (2e-6, top_peak), (3e-6, 1.8)])
+    data["v(xdut.xpair.low)"] = ramp(time, [(1e-6, 0.0), (4e-6, low_peak), (5e-6, 0.0)])
+    return data
+
+
+def test_device_voltage_known_answer(tmp_path):
+    parts = netlist(tmp_path)
+    data = device_waves(3.9, 0.0)
+    worst, where, counted = measure_top.device_voltage(data, parts, "xdut", "benlift", measure_top.MACRO_NETS)
+    assert counted == 2
+    assert where == "xdut.xpair.xmn"
+    assert worst == pytest.approx(3.9, abs=1e-3)
+
+
+@pytest.mark.parametrize("top_peak, low_peak, device, expected", [
+    (3.9, 0.0, "xdut.xpair.xmn", 3.9),
+    (2.0, -0.7, "xdut.xpair.xmp", 3.33 + 0.7),
+])
+def test_device_voltage_picks_the_worst_device(tmp_path, top_peak, low_peak, device, expected):
+    parts = netlist(tmp_path)
+    worst, where, _ = measure_top.device_voltage(device_waves(top_peak, low_peak), parts, "xdut", "benlift",
+                                                 measure_top.MACRO_NETS)
+    assert where == device
+    assert worst == pytest.approx(expected, abs=1e-3)
+
+
+def test_unclosed_subcircuit_fails(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(".subckt pair VDDA VSS VBOOST\nXMN a b c d sg13_hv_nmos\n")
+    with pytest.raises(measure_top.MeasureError, match="no .ends"):
+        measure_top.subcircuits([path])
