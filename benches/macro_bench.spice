@@ -40,16 +40,14 @@ vpace pace 0 pwl(0 0
 + 260n 0)
 rpace pace 0 1meg
 
-* bench controller, standing for the chip's timing generator: it arms 1 us after READY and issues the 500 ns
-* row reset at the third comparator firing after that, so two whole ripple periods precede it and the droop starts
-* from the lower edge of the ripple
+* bench controller, standing for the chip's timing generator: it issues the 500 ns row reset at the third
+* comparator firing after READY, so two whole ripple periods precede it and the droop starts from the lower edge of
+* the ripple
 abridge [ready] [ready_d] ready_bridge
 .model ready_bridge adc_bridge(in_low={0.45*vddl} in_high={0.55*vddl})
 apump [xdut.pump] [pump_d] pump_bridge
 .model pump_bridge adc_bridge(in_low={0.45*vdd} in_high={0.55*vdd})
-aarm ready_d arm_d arm_delay
-.model arm_delay d_buffer(rise_delay=1u fall_delay=1n)
-aclear arm_d clear_d gate_inv
+aclear ready_d clear_d gate_inv
 .model gate_inv d_inverter(rise_delay=1n fall_delay=1n)
 ahigh high_d tie_high
 .model tie_high d_pullup

@@ -5,7 +5,6 @@ import sys
 
 import numpy as np
 
-ARM_DELAY = 1e-6
 SAMPLE_DELAY = 100e-9
 RECOVERY_BAND = 0.020
 COLUMNS = 64
@@ -131,9 +130,9 @@ def measure(data):
     figures["t_ready_us"] = (t_ready - t_release) * 1e6
 
     # level over two whole ripple periods
-    fires = [t for t in crossings(time, pump, 0.45 * vdda, 0.55 * vdda) if t >= t_ready + ARM_DELAY]
+    fires = [t for t in crossings(time, pump, 0.45 * vdda, 0.55 * vdda) if t >= t_ready]
     if len(fires) < 3:
-        raise MeasureError(f"{len(fires)} comparator firings after the arm time, where three are needed")
+        raise MeasureError(f"{len(fires)} comparator firings after READY, where three are needed")
     level = mean_between(time, vboost, fires[0], fires[2])
     figures["level_v"] = level
     figures["ripple_period_us"] = (fires[2] - fires[0]) / 2 * 1e6

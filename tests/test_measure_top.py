@@ -20,7 +20,8 @@ def ramp(time, points):
 
 
 def waveforms(glitch=False, column_errors=None):
-    """A run with known answers: release at 200.5 ns, READY at 1.7005 us, firings each microsecond from 2 us on,
+    """A run with known answers: release at 200.5 ns, a firing before READY at 1.2 us, READY at 1.7005 us, firings
+    each microsecond from 3 us on,
     a row at 5.0025 us, a sawtooth between 3.30 and 3.33 V (level 3.315 V) and a droop to 3.25 V."""
     time = np.round(np.arange(0, 9e-6 + 0.5e-9, 0.5e-9), 15)
     data = {"time": time}
@@ -35,7 +36,7 @@ def waveforms(glitch=False, column_errors=None):
     data["v(vddl_src)"] = np.full_like(time, 1.2)
 
     pump = []
-    for start in (2e-6, 3e-6, 4e-6, 5e-6):
+    for start in (1.2e-6, 3e-6, 4e-6, 5e-6):
         pump += [(start - 0.5e-9, 0.0), (start + 0.5e-9, 1.8), (start + 20e-9, 1.8), (start + 21e-9, 0.0)]
     data["v(xdut.pump)"] = ramp(time, pump)
 
