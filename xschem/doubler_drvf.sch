@@ -46,42 +46,42 @@ C {lab_pin.sym} 2220 70 0 1 {name=l22 sig_type=std_logic lab=ngx}
 C {lab_pin.sym} 2220 130 0 1 {name=l23 sig_type=std_logic lab=ng}
 C {lab_pin.sym} 2220 100 0 1 {name=l24 sig_type=std_logic lab=VDDA}
 T {nor stack, 2x unit} 2140 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 320 0 0 {name=M7 l=0.45u w=1.0u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 320 0 0 {name=M7 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 320 0 0 {name=l25 sig_type=std_logic lab=IN}
 C {lab_pin.sym} 320 290 0 1 {name=l26 sig_type=std_logic lab=ng}
 C {lab_pin.sym} 320 350 0 1 {name=l27 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 320 320 0 1 {name=l28 sig_type=std_logic lab=VSS}
-T {nor: 8 pf nmos gate in 0.5 ns} 240 370 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 680 320 0 0 {name=M8 l=0.45u w=1.0u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {nor: 8 pf nmos gate in 0.5 ns, rise matched to fall} 240 370 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 680 320 0 0 {name=M8 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 660 320 0 0 {name=l29 sig_type=std_logic lab=pgb}
 C {lab_pin.sym} 700 290 0 1 {name=l30 sig_type=std_logic lab=ng}
 C {lab_pin.sym} 700 350 0 1 {name=l31 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 700 320 0 1 {name=l32 sig_type=std_logic lab=VSS}
 T {nor, as m7} 620 370 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1060 320 0 0 {name=M9 l=0.4u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1060 320 0 0 {name=M9 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1040 320 0 0 {name=l33 sig_type=std_logic lab=ng}
 C {lab_pin.sym} 1080 290 0 1 {name=l34 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 1080 350 0 1 {name=l35 sig_type=std_logic lab=ngb}
 C {lab_pin.sym} 1080 320 0 1 {name=l36 sig_type=std_logic lab=VDDA}
-T {senses nmos gate, minimum} 1000 370 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1440 320 0 0 {name=M10 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {senses nmos gate} 1000 370 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1440 320 0 0 {name=M10 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 320 0 0 {name=l37 sig_type=std_logic lab=ng}
 C {lab_pin.sym} 1460 290 0 1 {name=l38 sig_type=std_logic lab=ngb}
 C {lab_pin.sym} 1460 350 0 1 {name=l39 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1460 320 0 1 {name=l40 sig_type=std_logic lab=VSS}
-T {senses nmos gate, minimum} 1380 370 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1820 320 0 0 {name=M11 l=0.4u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {senses nmos gate} 1380 370 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1820 320 0 0 {name=M11 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1800 320 0 0 {name=l41 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 1840 290 0 1 {name=l42 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 1840 350 0 1 {name=l43 sig_type=std_logic lab=pgb}
 C {lab_pin.sym} 1840 320 0 1 {name=l44 sig_type=std_logic lab=VDDA}
-T {senses pmos gate, minimum} 1760 370 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2200 320 0 0 {name=M12 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {senses pmos gate} 1760 370 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2200 320 0 0 {name=M12 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2180 320 0 0 {name=l45 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 2220 290 0 1 {name=l46 sig_type=std_logic lab=pgb}
 C {lab_pin.sym} 2220 350 0 1 {name=l47 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2220 320 0 1 {name=l48 sig_type=std_logic lab=VSS}
-T {senses pmos gate, minimum} 2140 370 0 0 0.2 0.2 {}
+T {senses pmos gate} 2140 370 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 540 0 0 {name=M13 l=0.4u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 540 0 0 {name=l49 sig_type=std_logic lab=PD}
 C {lab_pin.sym} 320 510 0 1 {name=l50 sig_type=std_logic lab=VDDA}
@@ -93,13 +93,13 @@ C {lab_pin.sym} 660 540 0 0 {name=l53 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 700 510 0 1 {name=l54 sig_type=std_logic lab=ph}
 C {lab_pin.sym} 700 570 0 1 {name=l55 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 700 540 0 1 {name=l56 sig_type=std_logic lab=VDDA}
-T {4.5 ns edge into 8 pf plate} 620 590 0 0 0.2 0.2 {}
+T {420 ohm with m13, a third of the switch} 620 590 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1060 540 0 0 {name=M15 l=0.45u w=14u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1040 540 0 0 {name=l57 sig_type=std_logic lab=ng}
 C {lab_pin.sym} 1080 510 0 1 {name=l58 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 1080 570 0 1 {name=l59 sig_type=std_logic lab=nf}
 C {lab_pin.sym} 1080 540 0 1 {name=l60 sig_type=std_logic lab=VSS}
-T {4.5 ns edge into 8 pf plate} 1000 590 0 0 0.2 0.2 {}
+T {350 ohm with m16, a third of the switch} 1000 590 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1440 540 0 0 {name=M16 l=0.45u w=14u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 540 0 0 {name=l61 sig_type=std_logic lab=PDB}
 C {lab_pin.sym} 1460 510 0 1 {name=l62 sig_type=std_logic lab=nf}
