@@ -40,7 +40,7 @@ test: deps all logic-test
 
 # the main job: the whole macro from power-down at the typical corner, and its plot
 top: deps all
-	signoff sim signoff/benlift.toml top --corner tt
+	signoff sim signoff/benlift.toml top --corner tt --samples 0
 	$(PYTHON) doc/plot_top.py build/signoff/benlift.sim.top/spec/top/tt/top.dat doc/top_tt.png
 
 clean:
