@@ -1,6 +1,7 @@
 benlift avg: supply current over one row period after READY
 
 .include macro_bench.spice
+.include row_after_ready.spice
 
 .control
 save v(period_end) v(row) i(vdda) i(vddl)

@@ -1,6 +1,7 @@
 benlift top: whole macro from power-down through READY and one row reset
 
 .include macro_bench.spice
+.include row_at_firing.spice
 
 .control
 save v(finish) v(vboost) v(ready) v(xdut.pump) v(row) v(rowg) v(xrow.g16) v(xdut.en) v(pd) v(bus_src) v(vddl_src) @n.xdut.xcmp.xmtail.nsg13_hv_nmos[ids]
