@@ -22,8 +22,9 @@ finding now, or the part that is not built yet.
      - The two plates of a pair come from the true and complement outputs of one phase, the XOR of a rising-edge and
        a falling-edge toggle flip-flop, with matched edges. Break-before-make sits only between the PMOS and NMOS
        gates inside each final driver.
-     - The doubler bench (ceiling_v and reverse_mv, run by hand at ss_cold); the top bench's wake and ripple_low
-       rows at ss_cold.
+     - The doubler bench, run by hand at ss_cold: a fine-pair ceiling of 3.398 V at 3.4 uA and 4.3 mV of ceiling
+       lost to the edge crossings (``signoff sim signoff/benlift.toml doubler --corner ss_cold``, schematic). The
+       top bench's wake and ripple_low rows at ss_cold.
    * - R2
      - A skipped decision rested both plates low, back-charging a whole top plate from VBOOST and lifting it to
        about 5 V at the next firing.
@@ -69,13 +70,14 @@ finding now, or the part that is not built yet.
      - high
      - The comparator watches a lower divider tap (trip about 3.14 V) while the coarse pair runs. The first skip
        stops the coarse pair and moves the comparator to the final tap, and LPUMP stays high until then, so the
-       READY count starts at the fine pair's first skip.
+       READY count starts at the fine pair's first skip. The first top run still read 2.48% at tt, because the
+       divider taps lagged the wake-up ramp by 3.5%, and the tap capacitors are now eight times larger.
      - The top bench's wake_level row at every corner.
    * - C2
      - The top bench issued ROW 1 us after READY and took the level before it, while the output was still falling
        from the wake-up overshoot, so the level, droop and recovery were not those of a regulating output.
      - medium (bench)
-     - The bench controller arms 1 us after READY and issues ROW at the third comparator firing after that. The
-       level is the mean over the two whole ripple periods between the first and third firings, and the droop
-       starts from the ripple's lower edge.
+     - The bench controller issues ROW at the third comparator firing after READY. The level is the mean over the
+       two whole ripple periods between the first and third firings, and the droop starts from the ripple's lower
+       edge. Each run ends 300 ns after the row pulse, so a slow corner is not cut short.
      - The top bench; tests/test_measure_top.py.
