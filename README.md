@@ -24,7 +24,54 @@ pulse. A sequencer gates the pump clock after power-down release and raises READ
                 └── benlift_seq (VDDLS) ──READYI──► lgate ──► READY
 ```
 
-RESULTS
+## Results
+
+Every figure below comes from the schematic netlists of the leaf cells (no block is drawn yet), with every block as
+transistors and the sequencer as its synthesised netlist of kit cells. Run: `bash .ci/run` on a clean clone of
+commit 8ca6b20 (`signoff run signoff/benlift.toml`), single-threaded ngspice runs, fixed seeds.
+
+| Figure | Limit | tt | ss_cold | ff_hot | Mismatch, 4 samples a corner |
+|---|---|---|---|---|---|
+| Reset node error after the pulse (mV) | at most 20 | 2.06 | 1.92 | 2.25 | |
+| PD release to READY (us) | at most 5 (2 at tt, stretch) | 2.41 | 3.36 | 2.06 | |
+| Output at READY against its level (%) | at most 2 | 0.14 | 0.03 | 0.34 | |
+| Regulated level (V) | | 3.319 | 3.316 | 3.322 | |
+| Droop per row reset (mV) | at most 100 | 36.9 | 31.3 | 43.0 | |
+| Row edge to within 20 mV of the level (ns) | at most 300 | 53 | 82 | 32 | |
+| Output lower edge after READY (V) | at least 3.2 | 3.282 | 3.284 | 3.279 | least 3.277 (9 of 12 runs) |
+| Output peak from PD release (V) | at most 3.6 | 3.332 | 3.324 | 3.345 | greatest 3.372 (9 of 12 runs) |
+| Comparator bias at EN over its final value | at least 0.9 | 1.03 | 1.04 | 1.03 | |
+| READY pulses before the true one | | 0 | 0 | 0 | |
+| Largest voltage across a device of the VBOOST domain (V) | | 3.97 | 3.97 | 3.97 | |
+| Power-down current, both supplies (nA) | at most 50 at ff_hot | | | 8.27 | |
+| Average current over a row period (uA) | at most 40 at tt | no figure (see below) | | | |
+| Reset noise on the far node, an estimate from .noise (uV rms) | at most 75 (stretch) | 65.3 | | | |
+
+Two figures are still open, and `signoff/pending` lists them with every part of the specification that is not built
+yet. The avg run at tt stops on ngspice's "timestep too small" at 3.316 us, before its row edge, so the average
+current has no figure yet. Three of the twelve mismatch runs of the top bench stop the same way (ss_cold samples 1
+and 3, ff_hot sample 3), so the mismatch rows have no figure for those samples. The runs that stopped were
+regulating or ramping quietly at the time, and the same circuit finished every other run. The wake-up stretch row
+(2 us at tt) is missed at 2.41 us.
+
+The power-down current includes about 2 nA through the 1 Tohm shunts (`rshunt`) that ngspice adds to every node
+for convergence. The reset noise is an estimate: ngspice has no periodic noise analysis, so it is the noise of the
+closed switch settled on its node, integrated over all frequencies. The largest device voltage is taken over the
+42 devices of the doubler, the row driver and the power-down switch, whose nodes the top bench saves. It is the
+row driver's shifter PMOS at the ROW edges, where the shifter's internal nodes are kicked to about -0.65 V.
+
+The doubler block bench, run by hand at ss_cold (`signoff sim signoff/benlift.toml doubler --corner ss_cold`,
+schematic), gives a fine-pair ceiling of 3.398 V at 3.4 uA and 4.3 mV of ceiling lost to the reverse charge at the
+edge crossings.
+
+One top run takes 33 to 40 CPU minutes (tt 34, ss_cold 40, ff_hot 33). The clock edges set the time step: every
+edge of CLK ripples through clkgen and the down-shifters, about 120 timepoints a clock cycle even while the pump is
+idle, and each Newton iteration evaluates about 1,260 MOS, 700 of them in the sequencer's kit cells. The whole CI run took 77 minutes (4,595 s) of wall time on an 8-core machine.
+
+![Top bench at tt](doc/top_tt.png)
+
+The plot shows the top bench at tt from the same run: VBOOST from power-down release through READY and the row
+reset, the row gate line and the far integration node, and READY.
 
 ## Pins
 
