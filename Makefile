@@ -8,7 +8,7 @@ LEAVES := clkgen doubler reservoir divider comp rowdrv pdsw lsup lsdn lgate
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 SEQ := build/seq/benlift_seq.spice
 
-.PHONY: all deps netlists seq test logic-test top clean
+.PHONY: all deps netlists seq test logic-test top spread clean
 
 all: netlists seq
 
@@ -42,6 +42,16 @@ test: deps all logic-test
 top: deps all
 	signoff sim signoff/benlift.toml top --corner tt --samples 0
 	$(PYTHON) doc/plot_top.py build/signoff/benlift.sim.top/spec/top/tt/top.dat doc/top_tt.png
+
+# trip spread of the divider and comparator, 30 mismatch samples a corner, outside CI
+SPREAD_CORNERS := tt ss_cold ff_hot
+spread: netlists
+	@rm -rf build/spread
+	for corner in $(SPREAD_CORNERS); do \
+	  signoff sim signoff/benlift.toml spread --corner $$corner --samples 30 || exit 1; \
+	  mkdir -p build/spread/$$corner && cp -r build/signoff/benlift.sim.spread/spec/spread build/spread/$$corner/; \
+	done
+	$(PYTHON) doc/spread.py build/spread doc/regulation-spread.md $(SPREAD_CORNERS)
 
 clean:
 	rm -rf build
