@@ -7,8 +7,10 @@ PYTHON ?= python3
 LEAVES := clkgen doubler reservoir divider comp rowdrv pdsw lsup lsdn lgate
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 SEQ := build/seq/benlift_seq.spice
+COSIM := build/seq/benlift_seq_cosim.vvp
+KIT_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 
-.PHONY: all deps netlists seq test logic-test top spread clean
+.PHONY: all deps netlists seq test logic-test top spread crossings clean
 
 all: netlists seq
 
@@ -22,12 +24,18 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) $(wildcard xschem/*.
 	  -o $(CURDIR)/build/xschem $< >build/xschem/$*.log 2>&1
 	@test -s $@ || { cat build/xschem/$*.log; echo "xschem wrote no netlist for $*"; exit 1; }
 
-seq: $(SEQ)
+seq: $(SEQ) $(COSIM)
 
 $(SEQ): logic/benlift_seq.sv logic/synth.ys logic/map.tcl logic/to_spice.py
 	@mkdir -p build/seq
 	TMPDIR=/tmp yosys -q -l build/seq/synth.log -s logic/synth.ys
 	$(PYTHON) logic/to_spice.py build/seq/benlift_seq.json $(KIT_SPICE) $@
+
+# the gate netlist on the kit's cell models, for d_cosim in the long benches
+$(COSIM): $(SEQ) logic/benlift_seq_cosim.v
+	iverilog -g2012 -Wno-timescale -o $@ -s benlift_seq_cosim \
+	  $(KIT_VERILOG)/sg13g2_stdcell.v $(KIT_VERILOG)/sg13g2_udp.v build/seq/benlift_seq.v logic/benlift_seq_cosim.v \
+	  >build/seq/cosim.log 2>&1 || { cat build/seq/cosim.log; exit 1; }
 
 logic-test:
 	$(MAKE) -C logic test
@@ -52,6 +60,16 @@ spread: netlists
 	  mkdir -p build/spread/$$corner && cp -r build/signoff/benlift.sim.spread/spec/spread build/spread/$$corner/; \
 	done
 	$(PYTHON) doc/spread.py build/spread doc/regulation-spread.md $(SPREAD_CORNERS)
+
+# block benches once at each crossing of the ranges, outside CI
+CROSS_BENCHES := clkgen doubler comp rowdrv pd wake spread
+CROSS_CORNERS := ss_hivdd_cold ff_lovdd_hot ss_lovdd_hot ff_hivdd_cold ss_bcs ff_wcs
+crossings: netlists seq
+	@rm -rf build/crossings && mkdir -p build/crossings
+	for bench in $(CROSS_BENCHES); do for corner in $(CROSS_CORNERS); do \
+	  echo "$$bench $$corner"; done; done | xargs -P 3 -n 2 sh -c \
+	  'signoff sim crossings/crossings.toml $$0 --corner $$1 --samples 0 -j 1 --out build/crossings/$$0-$$1 >build/crossings/$$0-$$1.txt 2>&1; true'
+	$(PYTHON) doc/crossings.py build/crossings crossings/crossings.toml doc/crossings.md "$(CROSS_BENCHES)" "$(CROSS_CORNERS)"
 
 clean:
 	rm -rf build

@@ -1,6 +1,7 @@
 * benlift in its bench: supplies, inputs, the row, the reset bus and the bench controller
 
 .include ../spice/benlift.spice
+.include ../spice/benlift_seq_cosim.spice
 .include ../spice/row.spice
 
 * supplies ramp up with PD held high, so the run starts from zero with no operating point
@@ -50,6 +51,9 @@ rrowin row_src row 50
 
 * XSPICE devices would otherwise cut trtol to 1 for the whole circuit and double its timepoints
 .option xtrtol=7
+
+* sparse solver for the large matrix of the macro and its row
+.option klu
 
 * integration nodes start discharged
 .ic v(xrow.n1)=0 v(xrow.n2)=0 v(xrow.n3)=0 v(xrow.n4)=0 v(xrow.n5)=0 v(xrow.n6)=0 v(xrow.n7)=0 v(xrow.n8)=0

@@ -1,6 +1,7 @@
 benlift pd: power-down current with the clock and a row pulse running
 
 .include ../spice/benlift.spice
+.include ../build/seq/benlift_seq.spice
 .include ../spice/row.spice
 
 * supplies
@@ -23,17 +24,17 @@ xrow rowg bus 0 row
 vbus bus_src 0 pwl(0 0 50n {vdd})
 rbus bus_src bus 20
 
-* supplies ramp from zero with PD high, so no operating point is needed; the last microsecond is twenty
-* whole clock cycles
+* supplies ramp from zero with PD high, so no operating point is needed; the current is taken over one whole
+* row period, 256 clock cycles with the row pulse at 13.8 us inside it
 .control
 save i(vdda) i(vddl) v(rowg) v(vboost) v(ready)
-tran 1n 3u 0 2n uic
-meas tran q_vdda integ i(vdda) from=2u to=3u
-meas tran q_vddl integ i(vddl) from=2u to=3u
-meas tran rowg_max max v(rowg) from=0.5u to=3u
-meas tran vboost_max max v(vboost) from=0.5u to=3u
-meas tran ready_max max v(ready) from=0.5u to=3u
-let i_na = -(q_vdda + q_vddl) / 1u * 1e9
+tran 1n 14.8u 0 2n uic
+meas tran q_vdda integ i(vdda) from=2u to=14.8u
+meas tran q_vddl integ i(vddl) from=2u to=14.8u
+meas tran rowg_max max v(rowg) from=0.5u to=14.8u
+meas tran vboost_max max v(vboost) from=0.5u to=14.8u
+meas tran ready_max max v(ready) from=0.5u to=14.8u
+let i_na = -(q_vdda + q_vddl) / 12.8u * 1e9
 print i_na
 .endc
 .end

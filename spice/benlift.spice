@@ -1,7 +1,5 @@
 * benlift macro: gate-boost charge pump for the column reset switches
 
-.include ../build/seq/benlift_seq.spice
-
 .subckt benlift VDDA VDDL VSS VREF CLK PD ROW ROWG READY VBOOST
 
 * pump
