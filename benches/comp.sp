@@ -8,13 +8,13 @@ rref vrefs vref 1k
 vtap taplos 0 0
 rtap taplos taplo 50
 
-* taps through the divider's Thevenin impedance, 1.1 Mohm string with 1.65 pF of tap caps
+* taps through the divider's Thevenin impedance, the 1.1 Mohm string with 13.2 pF of tap caps on each tap
 vfb fbs 0 pwl(0 1.17 1u 1.17)
 rfbh fbs fbh 255k
-cfbh fbs fbh 1.65p
+cfbh fbs fbh 13.2p
 efbl fbls 0 fbs 0 1.05
 rfbl fbls fbl 260k
-cfbl fbls fbl 1.65p
+cfbl fbls fbl 13.2p
 
 xdut vdda 0 vref fbh fbl taplo pd pump comp
 

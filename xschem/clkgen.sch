@@ -40,11 +40,13 @@ C {lab_pin.sym} 1360 40 0 0 {name=l14 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 1360 60 0 0 {name=l15 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1360 80 0 0 {name=l16 sig_type=std_logic lab=ckn}
 C {lab_pin.sym} 1360 100 0 0 {name=l17 sig_type=std_logic lab=CLKO}
-C {clkgen_inv.sym} 1820 100 0 0 {name=x5}
+C {clkgen_nor2.sym} 1820 100 0 0 {name=x5}
 C {lab_pin.sym} 1740 40 0 0 {name=l18 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 1740 60 0 0 {name=l19 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1740 80 0 0 {name=l20 sig_type=std_logic lab=ROW}
-C {lab_pin.sym} 1740 100 0 0 {name=l21 sig_type=std_logic lab=rowb}
+C {lab_pin.sym} 1740 100 0 0 {name=l21 sig_type=std_logic lab=PD}
+C {lab_pin.sym} 1740 120 0 0 {name=l21b sig_type=std_logic lab=rowb}
+T {pd holds rowb low, so the pulse network is not recharged at each row in power-down} 1700 170 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2200 100 0 0 {name=R1 w=0.5e-6 l=228e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2200 70 0 1 {name=l22 sig_type=std_logic lab=rowb}
 C {lab_pin.sym} 2200 130 0 1 {name=l23 sig_type=std_logic lab=rx}

@@ -47,7 +47,7 @@ C {lab_pin.sym} 2220 70 0 1 {name=l22 sig_type=std_logic lab=mxb}
 C {lab_pin.sym} 2220 130 0 1 {name=l23 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2220 100 0 1 {name=l24 sig_type=std_logic lab=VSS}
 T {fan-out 4} 2140 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 320 0 0 {name=MP4 l=0.4u w=12u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 320 0 0 {name=MP4 l=0.4u w=12u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 320 0 0 {name=l25 sig_type=std_logic lab=mxb}
 C {lab_pin.sym} 320 290 0 1 {name=l26 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 320 350 0 1 {name=l27 sig_type=std_logic lab=Y}

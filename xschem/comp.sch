@@ -253,12 +253,18 @@ C {lab_pin.sym} 440 1570 0 1 {name=l166 sig_type=std_logic lab=x}
 C {lab_pin.sym} 440 1630 0 1 {name=l167 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 440 1600 0 1 {name=l168 sig_type=std_logic lab=VSS}
 T {holds x low in pd} 490 1590 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 1600 0 0 {name=MH l=12u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 1600 0 0 {name=MH l=6u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 1600 0 0 {name=l169 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 860 1570 0 1 {name=l170 sig_type=std_logic lab=h}
-C {lab_pin.sym} 860 1630 0 1 {name=l171 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 860 1630 0 1 {name=l171 sig_type=std_logic lab=hs}
 C {lab_pin.sym} 860 1600 0 1 {name=l172 sig_type=std_logic lab=VSS}
-T {0.03 ua, 2.7 mv at fb} 910 1590 0 0 0.2 0.2 {}
+T {0.03 ua, 3 mv at fb} 910 1590 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 2200 0 0 {name=MH2 l=6u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 2200 0 0 {name=l169b sig_type=std_logic lab=nb}
+C {lab_pin.sym} 860 2170 0 1 {name=l170b sig_type=std_logic lab=hs}
+C {lab_pin.sym} 860 2230 0 1 {name=l171b sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 860 2200 0 1 {name=l172b sig_type=std_logic lab=VSS}
+T {two in series for 0.3/12, the models hold to l of 10u} 910 2190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1260 1600 0 0 {name=MHA l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1240 1600 0 0 {name=l173 sig_type=std_logic lab=xb}
 C {lab_pin.sym} 1280 1570 0 1 {name=l174 sig_type=std_logic lab=o2}

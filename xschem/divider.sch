@@ -175,14 +175,14 @@ C {sg13g2_pr/rppd.sym} 1400 640 0 0 {name=R54 w=0.5e-6 l=38.6e-6 model=rppd body
 C {lab_pin.sym} 1400 610 0 0 {name=l114 sig_type=std_logic lab=c19}
 C {lab_pin.sym} 1400 670 0 0 {name=l115 sig_type=std_logic lab=DIVB}
 T {rppd units 0.5/38.6, 20 kohm, named by position in one row} 0 -140 0 0 0.2 0.2 {}
-T {tap caps in the tap's own ratio, about 120 times the string's substrate load} 1650 -140 0 0 0.2 0.2 {}
+T {tap caps in the tap's own ratio, about 120 times the string's substrate load; the lower ones return to VSS, not DIVB, which floats in PD and would be dragged below VSS as VBOOST discharges} 1650 -140 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1700 0 0 0 {name=CLT model=cap_cmim w=57.91e-6 l=57.91e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1700 -30 0 0 {name=l116 sig_type=std_logic lab=VBOOST}
 C {lab_pin.sym} 1700 30 0 0 {name=l117 sig_type=std_logic lab=FBL}
 T {5.04 pf, 21 of 55} 1740 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1700 200 0 0 {name=CLB model=cap_cmim w=73.70e-6 l=73.70e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1700 170 0 0 {name=l118 sig_type=std_logic lab=FBL}
-C {lab_pin.sym} 1700 230 0 0 {name=l119 sig_type=std_logic lab=DIVB}
+C {lab_pin.sym} 1700 230 0 0 {name=l119 sig_type=std_logic lab=VSS}
 T {8.16 pf, 34 of 55} 1740 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1700 400 0 0 {name=CHT model=cap_cmim w=56.52e-6 l=56.52e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1700 370 0 0 {name=l120 sig_type=std_logic lab=VBOOST}
@@ -190,5 +190,5 @@ C {lab_pin.sym} 1700 430 0 0 {name=l121 sig_type=std_logic lab=FBH}
 T {4.8 pf, 20 of 55} 1740 390 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1700 600 0 0 {name=CHB model=cap_cmim w=74.78e-6 l=74.78e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1700 570 0 0 {name=l122 sig_type=std_logic lab=FBH}
-C {lab_pin.sym} 1700 630 0 0 {name=l123 sig_type=std_logic lab=DIVB}
+C {lab_pin.sym} 1700 630 0 0 {name=l123 sig_type=std_logic lab=VSS}
 T {8.4 pf, 35 of 55} 1740 590 0 0 0.2 0.2 {}

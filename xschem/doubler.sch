@@ -120,13 +120,13 @@ C {sg13g2_pr/cap_cmim.sym} 2200 540 0 0 {name=CCB model=cap_cmim w=126.5e-6 l=12
 C {lab_pin.sym} 2200 510 0 1 {name=l71 sig_type=std_logic lab=tcb}
 C {lab_pin.sym} 2200 570 0 1 {name=l72 sig_type=std_logic lab=bcb}
 T {24 pf flying cap} 2140 590 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 760 0 0 {name=MNCA l=0.6u w=12u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 760 0 0 {name=MNCA l=0.6u w=12u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 760 0 0 {name=l73 sig_type=std_logic lab=tcb}
 C {lab_pin.sym} 320 730 0 1 {name=l74 sig_type=std_logic lab=tca}
 C {lab_pin.sym} 320 790 0 1 {name=l75 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 320 760 0 1 {name=l76 sig_type=std_logic lab=VSS}
 T {refill in 25 ns at ss body effect, l 0.6: 2 vdda} 240 810 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 680 760 0 0 {name=MPCA l=0.5u w=24u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 680 760 0 0 {name=MPCA l=0.5u w=24u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 660 760 0 0 {name=l77 sig_type=std_logic lab=tcb}
 C {lab_pin.sym} 700 730 0 1 {name=l78 sig_type=std_logic lab=tca}
 C {lab_pin.sym} 700 790 0 1 {name=l79 sig_type=std_logic lab=VBOOST}
@@ -144,13 +144,13 @@ C {lab_pin.sym} 1460 730 0 1 {name=l86 sig_type=std_logic lab=VBOOST}
 C {lab_pin.sym} 1460 790 0 1 {name=l87 sig_type=std_logic lab=wca}
 C {lab_pin.sym} 1460 760 0 1 {name=l88 sig_type=std_logic lab=wca}
 T {well to vboost, small} 1380 810 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1820 760 0 0 {name=MNCB l=0.6u w=12u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1820 760 0 0 {name=MNCB l=0.6u w=12u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1800 760 0 0 {name=l89 sig_type=std_logic lab=tca}
 C {lab_pin.sym} 1840 730 0 1 {name=l90 sig_type=std_logic lab=tcb}
 C {lab_pin.sym} 1840 790 0 1 {name=l91 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 1840 760 0 1 {name=l92 sig_type=std_logic lab=VSS}
 T {refill in 25 ns at ss body effect, l 0.6: 2 vdda} 1760 810 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2200 760 0 0 {name=MPCB l=0.5u w=24u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2200 760 0 0 {name=MPCB l=0.5u w=24u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2180 760 0 0 {name=l93 sig_type=std_logic lab=tca}
 C {lab_pin.sym} 2220 730 0 1 {name=l94 sig_type=std_logic lab=tcb}
 C {lab_pin.sym} 2220 790 0 1 {name=l95 sig_type=std_logic lab=VBOOST}

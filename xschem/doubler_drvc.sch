@@ -10,13 +10,13 @@ C {ipin.sym} 0 180 0 0 {name=p2 lab=PD}
 C {ipin.sym} 0 220 0 0 {name=p3 lab=PDB}
 C {ipin.sym} 0 260 0 0 {name=p4 lab=IN}
 C {opin.sym} 0 300 0 0 {name=p5 lab=OUT}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 100 0 0 {name=M1 l=0.4u w=15u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 100 0 0 {name=M1 l=0.4u w=15u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 100 0 0 {name=l1 sig_type=std_logic lab=IN}
 C {lab_pin.sym} 320 70 0 1 {name=l2 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 320 130 0 1 {name=l3 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 320 100 0 1 {name=l4 sig_type=std_logic lab=VDDA}
 T {nand: 24 pf pmos gate in 0.5 ns} 240 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 680 100 0 0 {name=M2 l=0.4u w=15u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 680 100 0 0 {name=M2 l=0.4u w=15u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 660 100 0 0 {name=l5 sig_type=std_logic lab=ngb}
 C {lab_pin.sym} 700 70 0 1 {name=l6 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 700 130 0 1 {name=l7 sig_type=std_logic lab=pg}
@@ -34,13 +34,13 @@ C {lab_pin.sym} 1460 70 0 1 {name=l14 sig_type=std_logic lab=pgx}
 C {lab_pin.sym} 1460 130 0 1 {name=l15 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1460 100 0 1 {name=l16 sig_type=std_logic lab=VSS}
 T {nand stack, 2x unit} 1380 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1820 100 0 0 {name=M5 l=0.4u w=15u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1820 100 0 0 {name=M5 l=0.4u w=15u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1800 100 0 0 {name=l17 sig_type=std_logic lab=IN}
 C {lab_pin.sym} 1840 70 0 1 {name=l18 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 1840 130 0 1 {name=l19 sig_type=std_logic lab=ngx}
 C {lab_pin.sym} 1840 100 0 1 {name=l20 sig_type=std_logic lab=VDDA}
 T {nor stack, 2x unit} 1760 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2200 100 0 0 {name=M6 l=0.4u w=15u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2200 100 0 0 {name=M6 l=0.4u w=15u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2180 100 0 0 {name=l21 sig_type=std_logic lab=pgb}
 C {lab_pin.sym} 2220 70 0 1 {name=l22 sig_type=std_logic lab=ngx}
 C {lab_pin.sym} 2220 130 0 1 {name=l23 sig_type=std_logic lab=ng}
