@@ -59,12 +59,21 @@ let steps = length(ready_high)
 let ready_edges = abs(ready_high[1,steps - 1] - ready_high[0,steps - 2]) * early[1,steps - 1]
 let ready_glitches = mean(ready_edges) * length(ready_edges)
 
+* largest READY excursion from 0 V before its true edge
+let before_ready = t_ready - 10n
+meas tran ready_high_v max v(READY) from=0 to=$&before_ready
+meas tran ready_low_v min v(READY) from=0 to=$&before_ready
+let excursions = vector(2)
+let excursions[0] = ready_high_v
+let excursions[1] = -ready_low_v
+let ready_excursion_v = vecmax(excursions)
+
 let t_vddls_ns = 1e9 * (t_vddls - t_pd)
 let t_rstn_ns = 1e9 * (t_rstn - t_pd)
 let t_en_us = 1e6 * (t_en - t_pd)
 let t_ready_us = 1e6 * (t_ready - t_pd)
 let i_pd_na = -1e9 * i_pd
-print t_vddls_ns t_rstn_ns ready_glitches t_en_us t_ready_us i_pd_na en_pd_v ready_pd_v
+print t_vddls_ns t_rstn_ns ready_glitches ready_excursion_v t_en_us t_ready_us i_pd_na en_pd_v ready_pd_v
 .endc
 
 .end
