@@ -129,6 +129,13 @@ def measure(data):
     figures["ready_pulses_early"] = len(rises) - 1
     figures["t_ready_us"] = (t_ready - t_release) * 1e6
 
+    # READY away from 0 V before its true edge, supply ramp included
+    low = np.nonzero((time < t_ready) & (ready < 0.1 * vddl))[0]
+    if not len(low):
+        raise MeasureError("READY is never low before it rises")
+    before = time <= time[low[-1]]
+    figures["ready_excursion_v"] = float(np.max(np.abs(ready[before])))
+
     # level over two whole ripple periods
     fires = [t for t in crossings(time, pump, 0.45 * vdda, 0.55 * vdda) if t >= t_ready]
     if len(fires) < 3:

@@ -99,6 +99,22 @@ def test_early_ready_pulse_is_counted_and_skipped():
     assert figures["t_ready_us"] == pytest.approx(1.5, abs=1e-3)
 
 
+def test_ready_excursion_before_its_edge():
+    assert measure_top.measure(waveforms())["ready_excursion_v"] == pytest.approx(0.0, abs=1e-9)
+    assert measure_top.measure(waveforms(glitch=True))["ready_excursion_v"] == pytest.approx(1.2, abs=1e-6)
+
+
+@pytest.mark.parametrize("bump, dip, expected", [(0.45, -0.1, 0.45), (0.2, -0.5, 0.5)])
+def test_ready_excursion_takes_either_sign(bump, dip, expected):
+    data = waveforms()
+    time = data["time"]
+    data["v(ready)"] = data["v(ready)"] + ramp(time, [(0.1e-6, 0.0), (0.15e-6, bump), (0.2e-6, 0.0)]) \
+        + ramp(time, [(1.0e-6, 0.0), (1.05e-6, dip), (1.1e-6, 0.0)])
+    figures = measure_top.measure(data)
+    assert figures["ready_excursion_v"] == pytest.approx(expected, abs=1e-3)
+    assert figures["ready_pulses_early"] == 0
+
+
 def test_recovery_needs_a_crossing_after_the_minimum():
     data = waveforms()
     time = data["time"]
