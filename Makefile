@@ -63,11 +63,12 @@ spread: netlists
 
 # block benches once at each crossing of the ranges, outside CI
 CROSS_BENCHES := clkgen doubler comp rowdrv pd wake spread
+CROSS_JOBS := 3
 CROSS_CORNERS := ss_hivdd_cold ff_lovdd_hot ss_lovdd_hot ff_hivdd_cold ss_bcs ff_wcs
 crossings: netlists seq
 	@rm -rf build/crossings && mkdir -p build/crossings
 	for bench in $(CROSS_BENCHES); do for corner in $(CROSS_CORNERS); do \
-	  echo "$$bench $$corner"; done; done | xargs -P 3 -n 2 sh -c \
+	  echo "$$bench $$corner"; done; done | xargs -P $(CROSS_JOBS) -n 2 sh -c \
 	  'signoff sim crossings/crossings.toml $$0 --corner $$1 --samples 0 -j 1 --out build/crossings/$$0-$$1 >build/crossings/$$0-$$1.txt 2>&1; true'
 	$(PYTHON) doc/crossings.py build/crossings crossings/crossings.toml doc/crossings.md "$(CROSS_BENCHES)" "$(CROSS_CORNERS)"
 

@@ -57,7 +57,8 @@ finding now, or the part that is not built yet.
      - The power-down budget counted too little driver PMOS. Drivers sized for the plate edges leak 25 to 45 nA at
        ff_hot.
      - medium
-     - A PD-gated series device in each final driver, and plate edges of 4 to 5 ns.
+     - A PD-gated series device in each final driver. The plates switch in about 0.2 ns, not the 4 to 5 ns of the
+       plan, because the drivers were sized for the ceiling (D2 below).
      - The pd bench at ff_hot (pd_current).
    * - R7
      - The CPU estimate assumed too few devices and timepoints, so a CI run would take 26 to 40 minutes.
@@ -81,3 +82,93 @@ finding now, or the part that is not built yet.
        two whole ripple periods between the first and third firings, and the droop starts from the ripple's lower
        edge. Each run ends 300 ns after the row pulse, so a slow corner is not cut short.
      - The top bench; tests/test_measure_top.py.
+
+The first cut was then read as at a design review, from its netlists, benches, closing figures and waveforms, with
+scratch runs of the benches behind some findings. Rows D1 to D11 hold those findings. Where the last column says
+open, the fix is not built yet and the finding stands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 10 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+   * - D1
+     - The row driver's shifter nodes are kicked to about -0.65 V at the ROW edges, so 3.97 V appears across a
+       shifter PMOS and a junction next to the pixel array is forward-biased.
+     - high
+     - Open. The shifter is unchanged, and the rows on every device's largest voltage (at most 3.6 V) and the
+       lowest node (not below -0.3 V) are not built.
+     - The top bench prints vdev_max_v over the 42 devices of the VBOOST-domain cells whose nodes it saves (3.97 V at
+       every corner).
+   * - D2
+     - This table said that R6 was fixed with plate edges of 4 to 5 ns, but the plates switch in about 0.2 ns.
+     - medium
+     - R6 now says what was built. The edge is not yet chosen for the VDDA grid, and the peak VDDA current and its
+       rate of change are not reported. Open.
+     - None yet.
+   * - D3
+     - READY rises to about 0.45 V while the supplies ramp with PD high, and dips to -0.1 V at its edge.
+     - low
+     - Open in the circuit. The top bench prints ready_excursion_v (largest READY excursion from 0 V before its true
+       edge, supply ramp included) and the wake bench the same figure with the supplies already up.
+     - tests/test_measure_top.py (excursion of either sign); the top and wake benches.
+   * - D4
+     - The ROW force pulse is 44.9 ns at ss_cold against a 30 to 45 ns window, and the comparator's delay is up to
+       19.6 ns against 20 ns over mismatch.
+     - medium
+     - Not changed. At the crossings (``make crossings``) the force pulse reaches 46.5 ns at ss, 1.71 V and 85 C,
+       outside its window, and the comparator delay 19.2 ns at ss, 1.89 V and -20 C. Open.
+     - The clkgen and comp benches at the crossings (doc/crossings.md), at tt (36.96 ns) and at ss_cold (comp,
+       18.6 ns on the 13.2 pF taps).
+   * - D5
+     - Ten devices lie outside the MOS models' range (W over 10 um a finger, one L of 12 um).
+     - medium
+     - XMPCA and XMPCB in three fingers, XMNCA and XMNCB, the drvc pre-drivers and clkgen_phasec's MP4 in two, and
+       the comparator's hysteresis sink as two 0.3/6 devices in series. The hysteresis moved from 7.3 to 8.4 mV
+       referred to VBOOST at tt.
+     - The netlists; the comp bench at tt.
+   * - D6
+     - The pd bench took its current where no ROW edge falls, while clkgen's ROW pulse network was recharged from
+       VDDA at every ROW fall whatever PD was (56.4 nA over a whole row period at ff_hot).
+     - high
+     - The inverter on ROW is a NOR with PD, so PD holds the network discharged. The pd bench integrates over one
+       whole row period with ROW running.
+     - The pd bench at ff_hot (pd_current), 7.06 nA by ``signoff sim signoff/benlift.toml pd --corner ff_hot``.
+   * - D7
+     - The lower tap capacitors returned to DIVB, which floats once PD opens XMDIV, so discharging VBOOST dragged
+       DIVB to about -0.6 V and the taps below VSS.
+     - high
+     - The lower tap capacitors return to VSS. The top bench does not yet assert PD after its row, so the tail and
+       its figures are not built. Open for the bench.
+     - The spread bench (trips on the new return). No run asserts PD from regulation yet.
+   * - D8
+     - The comparator bench drove the old 1.65 pF taps, and the README said that READY rises 8 cycles after the
+       first skip where the netlists take about 11.
+     - low
+     - The comparator bench drives each tap through the divider's Thevenin resistance with 13.2 pF. The README
+       gives about 11 cycles.
+     - The comp bench at tt and ss_cold.
+   * - D9
+     - One top run took 34 to 40 CPU minutes and CI 511 CPU minutes, over four hours on a 2-core machine.
+     - critical (cost)
+     - The top and avg benches co-simulate the sequencer's gate netlist with Icarus under d_cosim, with KLU, and the
+       wake bench keeps the kit-cell transistors behind the header with the row seq_wake. All twelve mismatch runs
+       and the avg run now finish. In CI a top run takes 720 to 970 CPU seconds and the whole run 253 CPU minutes,
+       above the 6-minute and 150-minute targets, so the cost stays open.
+     - The CPU times and the CI CPU sum in the README.
+   * - D10
+     - At PD release the top plates are uncharged, and the first decisions after EN drive them to -0.43 to -0.60 V
+       and the bottom plates to about -0.4 V.
+     - high
+     - Open. No precharge device is built.
+     - None yet.
+   * - D11
+     - At ff_hot the fine top plate reaches 3.647 V in regulation, so 3.65 V sits from gate to bulk on the
+       cross-coupled NMOS.
+     - medium-high
+     - Open.
+     - None yet.

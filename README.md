@@ -26,33 +26,43 @@ pulse. A sequencer gates the pump clock after power-down release and raises READ
 
 ## Results
 
-Every figure below comes from the schematic netlists of the leaf cells (no block is drawn yet), with every block as
-transistors and the sequencer as its synthesised netlist of kit cells. Run: `bash .ci/run` on a clean clone of
-commit 8ca6b20 (`signoff run signoff/benlift.toml`), single-threaded ngspice runs, fixed seeds.
+Every figure below comes from the schematic netlists of the leaf cells (no block is drawn yet), with every analog
+block as transistors. In the top and avg benches the sequencer runs as its synthesised gate netlist on the kit's
+Verilog cell models under d_cosim (Icarus), with the shifters and lgate as transistors on both sides. The wake and
+pd benches run its netlist of kit cells as transistors. Run: `bash .ci/run` on a clean clone of commit 72d40e1
+(`signoff run signoff/benlift.toml`), single-threaded ngspice runs, fixed seeds. The READY excursion was computed by
+`benches/measure_top.py` of the next commit on that run's top waveforms.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Mismatch, 4 samples a corner |
 |---|---|---|---|---|---|
-| Reset node error after the pulse (mV) | at most 20 | 2.06 | 1.92 | 2.25 | |
-| PD release to READY (us) | at most 5 (2 at tt, stretch) | 2.41 | 3.36 | 2.06 | |
-| Output at READY against its level (%) | at most 2 | 0.14 | 0.03 | 0.34 | |
-| Regulated level (V) | | 3.319 | 3.316 | 3.322 | |
-| Droop per row reset (mV) | at most 100 | 36.9 | 31.3 | 43.0 | |
-| Row edge to within 20 mV of the level (ns) | at most 300 | 53 | 82 | 32 | |
-| Output lower edge after READY (V) | at least 3.2 | 3.282 | 3.284 | 3.279 | least 3.277 (9 of 12 runs) |
-| Output peak from PD release (V) | at most 3.6 | 3.332 | 3.324 | 3.345 | greatest 3.372 (9 of 12 runs) |
+| Reset node error after the pulse (mV) | at most 20 | 2.07 | 1.92 | 2.25 | greatest 2.32 |
+| PD release to READY (us) | at most 5 (2 at tt, stretch) | 2.41 | 3.26 | 2.01 | greatest 3.36 |
+| Output at READY against its level (%) | at most 2 | 0.24 | 0.07 | 0.17 | greatest 0.51 |
+| Regulated level (V) | | 3.318 | 3.315 | 3.323 | 3.306 to 3.328 |
+| Droop per row reset (mV) | at most 100 | 32.1 | 30.4 | 45.4 | greatest 45.0 |
+| Row edge to within 20 mV of the level (ns) | at most 300 | 30 | 64 | 39 | greatest 77 |
+| Output lower edge after READY (V) | at least 3.2 | 3.286 | 3.285 | 3.278 | least 3.268 (ff_hot sample 4) |
+| Output peak from PD release (V) | at most 3.6 | 3.335 | 3.325 | 3.343 | greatest 3.353 (ff_hot sample 1) |
 | Comparator bias at EN over its final value | at least 0.9 | 1.03 | 1.04 | 1.03 | |
-| READY pulses before the true one | | 0 | 0 | 0 | |
-| Largest voltage across a device of the VBOOST domain (V) | | 3.97 | 3.97 | 3.97 | |
-| Power-down current, both supplies (nA) | at most 50 at ff_hot | | | 8.27 | |
-| Average current over a row period (uA) | at most 40 at tt | no figure (see below) | | | |
+| READY pulses before the true one | | 0 | 0 | 0 | 0 |
+| READY excursion before its edge, supply ramp included (V) | | 0.46 | 0.56 | 0.34 | |
+| Largest voltage across a device of the VBOOST domain (V) | | 3.98 | 3.97 | 3.97 | |
+| PD release to READY, kit-cell sequencer alone (us) | at most 5 (own row) | 1.36 | 1.37 | 1.36 | |
+| Power-down current over a row period, both supplies (nA) | at most 50 at ff_hot | | | 6.81 | |
+| Average current over a row period (uA) | at most 40 at tt | 17.13 | | | |
 | Reset noise on the far node, an estimate from .noise (uV rms) | at most 75 (stretch) | 65.3 | | | |
 
-Two figures are still open, and `signoff/pending` lists them with every part of the specification that is not built
-yet. The avg run at tt stops on ngspice's "timestep too small" at 3.316 us, before its row edge, so the average
-current has no figure yet. Three of the twelve mismatch runs of the top bench stop the same way (ss_cold samples 1
-and 3, ff_hot sample 3), so the mismatch rows have no figure for those samples. The runs that stopped were
-regulating or ramping quietly at the time, and the same circuit finished every other run. The wake-up stretch row
-(2 us at tt) is missed at 2.41 us.
+Every locked row that has a bench is met, on the schematic. All twelve mismatch runs and the avg run finish, where
+four of them stopped on "timestep too small" with the transistor sequencer. The wake-up stretch row (2 us at tt) is
+missed at 2.41 us. `signoff/pending` lists what is not built: the drawn doubler and its configuration, the model,
+the sequencer's logic bench and flow, the four planted faults, and the repairs of the first cut's review that are
+still open (device stress in the row driver, the power-down tail of the top bench, the plate edges, the top-plate
+precharge, the fine top plate at ff_hot, READY at the supply ramp). The rows on the doubler (`reset`) therefore
+still judge its schematic.
+
+The READY excursion is D3 of `doc/design_review.rst`. READY reaches 0.34 to 0.56 V while the supplies ramp with PD
+high, below the 0.55 VDDL that the bench counts as a pulse. The wake bench, whose supplies are up before PD falls,
+reads under 0.1 mV.
 
 The power-down current includes about 2 nA through the 1 Tohm shunts (`rshunt`) that ngspice adds to every node
 for convergence. The reset noise is an estimate: ngspice has no periodic noise analysis, so it is the noise of the
@@ -60,17 +70,22 @@ closed switch settled on its node, integrated over all frequencies. The largest 
 42 devices of the doubler, the row driver and the power-down switch, whose nodes the top bench saves. It is the
 row driver's shifter PMOS at the ROW edges, where the shifter's internal nodes are kicked to about -0.65 V.
 
-The doubler block bench, run by hand at ss_cold (`signoff sim signoff/benlift.toml doubler --corner ss_cold`,
-schematic), gives a fine-pair ceiling of 3.398 V at 3.4 uA and 4.3 mV of ceiling lost to the reverse charge at the
+The doubler block bench of the first cut (commit 8ca6b20, before its devices were split into fingers), run by hand
+at ss_cold (`signoff sim signoff/benlift.toml doubler --corner ss_cold`, schematic), gave a fine-pair ceiling of 3.398 V at 3.4 uA and 4.3 mV of ceiling lost to the reverse charge at the
 edge crossings.
 
-One top run takes 33 to 40 CPU minutes (tt 34, ss_cold 40, ff_hot 33). The clock edges set the time step: every
-edge of CLK ripples through clkgen and the down-shifters, about 120 timepoints a clock cycle even while the pump is
-idle, and each Newton iteration evaluates about 1,260 MOS, 700 of them in the sequencer's kit cells. The whole CI run took 77 minutes (4,595 s) of wall time on an 8-core machine.
+With the sequencer co-simulated, one top run took 720 to 970 CPU seconds in that CI run (tt 799, ss_cold 927,
+ff_hot 747, mismatch samples 720 to 970), against 2,055 to 2,377 s with the transistor sequencer, and the avg run
+1,595 s. These times were taken with eight runs sharing the 8-core machine. With fewer runs beside it, a top run at tt
+took 527 s. The whole `.ci/run` took 52.6 minutes (3,155 s) of wall time on this 8-core machine, with a CPU sum of
+253 minutes (15,123 s user and 61 s system time of `.ci/run` and all its children, from `/usr/bin/time`). That is
+above the 150-minute budget, and on a 2-core machine it would take about two hours, so the cost is still open in
+`signoff/pending`. The clock edges set the time step: every edge of CLK ripples through clkgen and the
+down-shifters, about 120 timepoints a clock cycle even while the pump is idle.
 
 ![Top bench at tt](doc/top_tt.png)
 
-The plot shows the top bench at tt from the same run: VBOOST from power-down release through READY and the row
+The plot shows the top bench at tt from the same run (made by `doc/plot_top.py` from its waveforms): VBOOST from power-down release through READY and the row
 reset, the row gate line and the far integration node, and READY.
 
 ## Pins
@@ -100,7 +115,7 @@ Each pump decision is taken at a clock edge, at both edges of CLK, and a fired d
 so it moves exactly one charge packet and the two bottom plates of a pair are never both high or both low. Both
 pairs pump from EN while the comparator watches a lower divider tap (trip about 3.14 V). The first skipped decision
 stops the coarse pair and moves the comparator to the final tap (trip 3.30 V), and only the fine pair regulates
-after that. READY rises 8 cycles after the fine pair's first skip, and a run of fired decisions restarts the count.
+after that. READY rises about 11 cycles after the fine pair's first skip (the count of 8, the two-flop synchroniser on LPUMP and clkgen's decision latch), and a run of fired decisions restarts the count.
 The sequencer's clock stops once READY is high. A ROW rising edge forces a decision, so the pump starts to replace
 the row charge before the comparator sees the droop.
 
@@ -113,6 +128,7 @@ the row charge before the comparator sees the droop.
 | logic/ | the sequencer in SystemVerilog, its synthesis script and testbench, and the writer of its SPICE netlist |
 | benches/ | ngspice decks and the measurement script of the top bench |
 | signoff/ | the locked limits, the configuration and the list of open items |
+| crossings/ | the corners at the crossings of the ranges, for block benches outside CI |
 | doc/ | the review table, design notes and plots |
 | tests/ | pytest tests of the project's own scripts, and their inputs |
 
@@ -126,6 +142,10 @@ line is SIGNOFF PASS is signed off. Two commands do all the set-up on a fresh ma
 make top     # netlists, the sequencer and the top bench at the typical corner, with doc/top_tt.png
 make test    # the project's own tests: measurement script, netlist writer and the sequencer testbench
 ```
+
+Two make targets run outside CI and write their results into `doc/`: `make spread` runs the divider and comparator
+for 30 mismatch samples at each corner (doc/regulation-spread.md), and `make crossings` runs the block benches at the
+crossings of the specification's ranges (doc/crossings.md).
 
 `bash .ci/run` is the whole check that CI runs: it builds everything, runs `make test`, runs `signoff run` on each
 configuration in `signoff/` and prints the open items. `signoff sim signoff/benlift.toml BENCH --corner tt
