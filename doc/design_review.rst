@@ -120,8 +120,8 @@ open, the fix is not built yet and the finding stands.
      - The ROW force pulse is 44.9 ns at ss_cold against a 30 to 45 ns window, and the comparator's delay is up to
        19.6 ns against 20 ns over mismatch.
      - medium
-     - Not changed. At the crossings (``make crossings``) the force pulse reaches 46.5 ns at ss, 1.71 V and 85 C,
-       outside its window, and the comparator delay 19.2 ns at ss, 1.89 V and -20 C. Open.
+     - Not changed. At the crossings (``make crossings``) the force pulse reaches 46.5 ns at ss, 1.71 V and 85 C
+       and 29.3 ns at ff, 1.89 V and -20 C, outside its window, and the comparator delay 19.2 ns at ss, 1.89 V and -20 C. Open.
      - The clkgen and comp benches at the crossings (doc/crossings.md), at tt (36.96 ns) and at ss_cold (comp,
        18.6 ns on the 13.2 pF taps).
    * - D5

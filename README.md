@@ -145,7 +145,9 @@ make test    # the project's own tests: measurement script, netlist writer and t
 
 Two make targets run outside CI and write their results into `doc/`: `make spread` runs the divider and comparator
 for 30 mismatch samples at each corner (doc/regulation-spread.md), and `make crossings` runs the block benches at the
-crossings of the specification's ranges (doc/crossings.md).
+crossings of the specification's ranges (doc/crossings.md). The spread in doc/regulation-spread.md was made at
+commit 38267e9, before the lower tap capacitors were returned to VSS. On the divider as it is now the spread bench
+finds no rising trip in most samples, and `signoff/pending` holds that as an open item.
 
 `bash .ci/run` is the whole check that CI runs: it builds everything, runs `make test`, runs `signoff run` on each
 configuration in `signoff/` and prints the open items. `signoff sim signoff/benlift.toml BENCH --corner tt
