@@ -30,6 +30,7 @@ xrow rowg bus 0 row
 .ic v(xrow.n57)=0 v(xrow.n58)=0 v(xrow.n59)=0 v(xrow.n60)=0 v(xrow.n61)=0 v(xrow.n62)=0 v(xrow.n63)=0 v(xrow.n64)=0
 
 .save v(vdda) v(row) v(rowg) v(xrow.g16) v(vboost) i(vbst) @n.xdut.xmlp1.nsg13_hv_pmos[ids] @n.xdut.xmlp2.nsg13_hv_pmos[ids]
+.save v(xdut.rowb) v(xdut.g1) v(xdut.in) v(xdut.inb) v(xdut.x) v(xdut.xb) v(xdut.d1) v(xdut.d2) v(pd)
 
 .control
 tran 0.05n 1.2u
@@ -49,6 +50,42 @@ let q_pc = -qb * 1e12
 let ils = @n.xdut.xmlp1.nsg13_hv_pmos[ids] + @n.xdut.xmlp2.nsg13_hv_pmos[ids]
 meas tran qls integ ils from=150n to=1.15u
 let q_shift_pc = abs(qls) * 1e12
-print rise_ns fall_ns q_pc q_shift_pc
+
+* largest voltage between two terminals of each device, in the order of the schematic
+define pmax(p, q) ((p + q + abs(p - q)) / 2)
+define pmin(p, q) ((p + q - abs(p - q)) / 2)
+define span(p, q) vecmax(abs(p - q))
+define dev(d, g, s, b) pmax(pmax(pmax(span(d, g), span(d, s)), pmax(span(d, b), span(g, s))), pmax(span(g, b), span(s, b)))
+let vdev_max_v = 0
+let vdev_max_v = pmax(vdev_max_v, dev(v(xdut.rowb), v(row), v(vdda), v(vdda)))
+let vdev_max_v = pmax(vdev_max_v, dev(v(xdut.rowb), v(row), 0, 0))
+let vdev_max_v = pmax(vdev_max_v, dev(v(xdut.g1), v(pd), v(vdda), v(vdda)))
+let vdev_max_v = pmax(vdev_max_v, dev(v(xdut.in), v(xdut.rowb), v(xdut.g1), v(vdda)))
+let vdev_max_v = pmax(vdev_max_v, dev(v(xdut.in), v(xdut.rowb), 0, 0))
+let vdev_max_v = pmax(vdev_max_v, dev(v(xdut.in), v(pd), 0, 0))
+let vdev_max_v = pmax(vdev_max_v, dev(v(xdut.inb), v(xdut.in), v(vdda), v(vdda)))
+let vdev_max_v = pmax(vdev_max_v, dev(v(xdut.inb), v(xdut.in), 0, 0))
+let vdev_max_v = pmax(vdev_max_v, dev(v(xdut.xb), v(xdut.in), 0, 0))
+let vdev_max_v = pmax(vdev_max_v, dev(v(xdut.x), v(xdut.inb), 0, 0))
+let vdev_max_v = pmax(vdev_max_v, dev(v(xdut.xb), v(xdut.x), v(vboost), v(vboost)))
+let vdev_max_v = pmax(vdev_max_v, dev(v(xdut.x), v(xdut.xb), v(vboost), v(vboost)))
+let vdev_max_v = pmax(vdev_max_v, dev(v(xdut.d1), v(xdut.xb), v(vboost), v(vboost)))
+let vdev_max_v = pmax(vdev_max_v, dev(v(xdut.d1), v(xdut.xb), 0, 0))
+let vdev_max_v = pmax(vdev_max_v, dev(v(xdut.d2), v(xdut.d1), v(vboost), v(vboost)))
+let vdev_max_v = pmax(vdev_max_v, dev(v(xdut.d2), v(xdut.d1), 0, 0))
+let vdev_max_v = pmax(vdev_max_v, dev(v(rowg), v(xdut.d2), v(vboost), v(vboost)))
+let vdev_max_v = pmax(vdev_max_v, dev(v(rowg), v(xdut.d2), 0, 0))
+let vdev_max_v = pmax(vdev_max_v, dev(v(rowg), v(pd), 0, 0))
+let vdev_max_v = pmax(vdev_max_v, dev(v(xdut.xb), v(xdut.x), 0, 0))
+let vdev_max_v = pmax(vdev_max_v, dev(v(xdut.x), v(xdut.xb), 0, 0))
+
+* lowest node of the row driver
+let vnode_min_v = pmin(vecmin(v(xdut.rowb)), vecmin(v(xdut.g1)))
+let vnode_min_v = pmin(vnode_min_v, pmin(vecmin(v(xdut.in)), vecmin(v(xdut.inb))))
+let vnode_min_v = pmin(vnode_min_v, pmin(vecmin(v(xdut.x)), vecmin(v(xdut.xb))))
+let vnode_min_v = pmin(vnode_min_v, pmin(vecmin(v(xdut.d1)), vecmin(v(xdut.d2))))
+let vnode_min_v = pmin(vnode_min_v, vecmin(v(rowg)))
+
+print rise_ns fall_ns q_pc q_shift_pc vdev_max_v vnode_min_v
 .endc
 .end

@@ -70,18 +70,18 @@ C {lab_pin.sym} 460 370 0 1 {name=l44 sig_type=std_logic lab=x}
 C {lab_pin.sym} 460 430 0 1 {name=l45 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 460 400 0 1 {name=l46 sig_type=std_logic lab=VSS}
 T {overpowers mlp2; l 0.6: sees vboost} 510 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 880 400 0 0 {name=MLP1 l=2u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 880 400 0 0 {name=MLP1 l=0.6u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 860 400 0 0 {name=l47 sig_type=std_logic lab=x}
 C {lab_pin.sym} 900 370 0 1 {name=l48 sig_type=std_logic lab=VBOOST}
 C {lab_pin.sym} 900 430 0 1 {name=l49 sig_type=std_logic lab=xb}
 C {lab_pin.sym} 900 400 0 1 {name=l50 sig_type=std_logic lab=VBOOST}
-T {weak, limits crowbar} 950 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1320 400 0 0 {name=MLP2 l=2u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {weak; small gate, little kick into xb} 950 390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1320 400 0 0 {name=MLP2 l=0.6u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1300 400 0 0 {name=l51 sig_type=std_logic lab=xb}
 C {lab_pin.sym} 1340 370 0 1 {name=l52 sig_type=std_logic lab=VBOOST}
 C {lab_pin.sym} 1340 430 0 1 {name=l53 sig_type=std_logic lab=x}
 C {lab_pin.sym} 1340 400 0 1 {name=l54 sig_type=std_logic lab=VBOOST}
-T {weak, limits crowbar} 1390 390 0 0 0.2 0.2 {}
+T {weak; small gate, little kick into x} 1390 390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 600 0 0 {name=MD1P l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 600 0 0 {name=l55 sig_type=std_logic lab=xb}
 C {lab_pin.sym} 20 570 0 1 {name=l56 sig_type=std_logic lab=VBOOST}
@@ -124,3 +124,15 @@ C {lab_pin.sym} 900 770 0 1 {name=l80 sig_type=std_logic lab=ROWG}
 C {lab_pin.sym} 900 830 0 1 {name=l81 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 900 800 0 1 {name=l82 sig_type=std_logic lab=VSS}
 T {holds rowg low while vboost is gone} 950 790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1320 800 0 0 {name=MKN1 l=0.6u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1300 800 0 0 {name=l83 sig_type=std_logic lab=x}
+C {lab_pin.sym} 1340 770 0 1 {name=l84 sig_type=std_logic lab=xb}
+C {lab_pin.sym} 1340 830 0 1 {name=l85 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1340 800 0 1 {name=l86 sig_type=std_logic lab=VSS}
+T {holds xb at 0 v until x has fallen} 1390 790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1000 0 0 {name=MKN2 l=0.6u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 1000 0 0 {name=l87 sig_type=std_logic lab=xb}
+C {lab_pin.sym} 20 970 0 1 {name=l88 sig_type=std_logic lab=x}
+C {lab_pin.sym} 20 1030 0 1 {name=l89 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 1000 0 1 {name=l90 sig_type=std_logic lab=VSS}
+T {holds x at 0 v until xb has fallen} 70 990 0 0 0.2 0.2 {}
