@@ -2,23 +2,24 @@
 
 .include ../build/seq/benlift_seq.spice
 
-* supplies through a small source resistance
-vvdda vdda_src 0 {vdd}
+* both supplies ramp up from zero in 50 ns with PD held high, as in the top bench, so READY is judged from the
+* first millivolts of VDDL
+vvdda vdda_src 0 pwl(0 0 50n {vdd})
 rvdda vdda_src VDDA 2
-vvddl vddl_src 0 {vddl}
+vvddl vddl_src 0 pwl(0 0 50n {vddl})
 rvddl vddl_src VDDL 2
 vref VREF 0 0
 
 * power-down released at 0.2 us and entered again at 1.7 us
-vpd pd_src 0 pwl(0 {vdd} 0.2u {vdd} 0.201u 0 1.7u 0 1.701u {vdd})
+vpd pd_src 0 pwl(0 0 50n {vdd} 0.2u {vdd} 0.201u 0 1.7u 0 1.701u {vdd})
 rpd pd_src PD 50
 
 * 20 MHz clock at VDDA level
-vclk clk_src 0 pulse(0 {vdd} 10n 1n 1n 24n 50n)
+vclk clk_src 0 pulse(0 {vdd} 60n 1n 1n 24n 50n)
 rclk clk_src CLKO 50
 
 * pump decisions: fired until just after a clock edge at 1.01 us, then skips
-vlp lp_src 0 pwl(0 {vdd} 1.012u {vdd} 1.013u 0)
+vlp lp_src 0 pwl(0 0 50n {vdd} 1.012u {vdd} 1.013u 0)
 rlp lp_src LPUMP 50
 
 xgate VDDA VDDL 0 PD READYI VDDLS RSTN RST READY lgate
@@ -26,9 +27,9 @@ xsup VDDA 0 VDDLS ENL RSTN EN lsup
 xsdn VDDLS 0 CLKO LPUMP RST CLKL LPUMPL RSTNL lsdn
 xseq VDDLS 0 CLKL RSTNL LPUMPL ENL READYI benlift_seq
 
-* wire loads
+* wire loads; READY is left without one, as in the top bench, because a wire would hold it down by its charge
+* alone during the supply ramp and hide a pull-up that conducts
 xwclk CLKL 0 cparasitic c=30f
-xwready READY 0 cparasitic c=100f
 xwen EN 0 cparasitic c=50f
 xwrstn RSTN 0 cparasitic c=50f
 
@@ -36,18 +37,20 @@ xwrstn RSTN 0 cparasitic c=50f
 
 * the step stays at 0.2 ns or below: with 1 ns steps, ss_cold stops on a timestep too small
 * where the reset flops settle while VDDLS ramps through 0.8 V
-.tran 0.2n 1.8u
+.tran 0.2n 1.8u uic
 
 .control
 run
-let half_vdda = mean(v(VDDA)) / 2
-let half_vddl = mean(v(VDDL)) / 2
+meas tran vdda_up find v(VDDA) at=0.19u
+meas tran vddl_up find v(VDDL) at=0.19u
+let half_vdda = vdda_up / 2
+let half_vddl = vddl_up / 2
 let high_vddls = 1.8 * half_vddl
 meas tran i_pd avg i(vvddl) from=0.1u to=0.195u
 meas tran t_pd when v(PD)=$&half_vdda fall=1
-meas tran t_vddls when v(VDDLS)=$&high_vddls rise=1
-meas tran t_rstn when v(RSTN)=$&half_vdda rise=1
-meas tran t_en when v(EN)=$&half_vdda rise=1
+meas tran t_vddls when v(VDDLS)=$&high_vddls rise=1 td=$&t_pd
+meas tran t_rstn when v(RSTN)=$&half_vdda rise=1 td=$&t_pd
+meas tran t_en when v(EN)=$&half_vdda rise=1 td=$&t_pd
 meas tran t_ready when v(READY)=$&half_vddl rise=last
 meas tran en_pd_v find v(EN) at=1.79u
 meas tran ready_pd_v find v(READY) at=1.79u

@@ -121,3 +121,13 @@ C {lab_pin.sym} 380 900 0 0 {name=p75 sig_type=std_logic lab=readyb}
 C {lab_pin.sym} 420 870 0 1 {name=p76 sig_type=std_logic lab=VDDL}
 C {lab_pin.sym} 420 900 0 1 {name=p77 sig_type=std_logic lab=VDDL}
 T {ready pin, 100 ff in 2 ns} 460 940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 900 0 0 {name=M15 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 870 0 1 {name=p78 sig_type=std_logic lab=READY}
+C {lab_pin.sym} 780 900 0 0 {name=p79 sig_type=std_logic lab=PD}
+C {lab_pin.sym} 820 930 0 1 {name=p80 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 820 900 0 1 {name=p81 sig_type=std_logic lab=VSS}
+T {holds ready low in the ramp: pd rises with vdda, readyb lags vddl} 860 940 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 900 0 0 {name=C3 model=cap_cmim w=3e-6 l=3e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1200 870 0 1 {name=p82 sig_type=std_logic lab=READY}
+C {lab_pin.sym} 1200 930 0 1 {name=p83 sig_type=std_logic lab=VSS}
+T {13.5 ff: outweighs m14's coupling to vddl below threshold} 1260 940 0 0 0.2 0.2 {}
