@@ -15,43 +15,43 @@ C {lab_pin.sym} 280 100 0 0 {name=l1 sig_type=std_logic lab=IN}
 C {lab_pin.sym} 320 70 0 1 {name=l2 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 320 130 0 1 {name=l3 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 320 100 0 1 {name=l4 sig_type=std_logic lab=VDDA}
-T {nand: 8 pf pmos gate in 0.5 ns} 240 150 0 0 0.2 0.2 {}
+T {nand pull-up: 8 pf pmos off in 0.5 ns} 240 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 680 100 0 0 {name=M2 l=0.4u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 660 100 0 0 {name=l5 sig_type=std_logic lab=ngb}
 C {lab_pin.sym} 700 70 0 1 {name=l6 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 700 130 0 1 {name=l7 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 700 100 0 1 {name=l8 sig_type=std_logic lab=VDDA}
 T {nand, as m1} 620 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1060 100 0 0 {name=M3 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1060 100 0 0 {name=M3 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1040 100 0 0 {name=l9 sig_type=std_logic lab=IN}
 C {lab_pin.sym} 1080 70 0 1 {name=l10 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 1080 130 0 1 {name=l11 sig_type=std_logic lab=pgx}
 C {lab_pin.sym} 1080 100 0 1 {name=l12 sig_type=std_logic lab=VSS}
-T {nand stack, 2x unit} 1000 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1440 100 0 0 {name=M4 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {slow pull-down: pmos turns on in 1 ns, for vdda di/dt} 1000 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1440 100 0 0 {name=M4 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 100 0 0 {name=l13 sig_type=std_logic lab=ngb}
 C {lab_pin.sym} 1460 70 0 1 {name=l14 sig_type=std_logic lab=pgx}
 C {lab_pin.sym} 1460 130 0 1 {name=l15 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1460 100 0 1 {name=l16 sig_type=std_logic lab=VSS}
-T {nand stack, 2x unit} 1380 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1820 100 0 0 {name=M5 l=0.4u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {nand stack, as m3} 1380 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1820 100 0 0 {name=M5 l=0.4u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1800 100 0 0 {name=l17 sig_type=std_logic lab=IN}
 C {lab_pin.sym} 1840 70 0 1 {name=l18 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 1840 130 0 1 {name=l19 sig_type=std_logic lab=ngx}
 C {lab_pin.sym} 1840 100 0 1 {name=l20 sig_type=std_logic lab=VDDA}
-T {nor stack, 2x unit} 1760 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2200 100 0 0 {name=M6 l=0.4u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {slow pull-up: nmos turns on in 1 ns, for vdda di/dt} 1760 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2200 100 0 0 {name=M6 l=0.4u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2180 100 0 0 {name=l21 sig_type=std_logic lab=pgb}
 C {lab_pin.sym} 2220 70 0 1 {name=l22 sig_type=std_logic lab=ngx}
 C {lab_pin.sym} 2220 130 0 1 {name=l23 sig_type=std_logic lab=ng}
 C {lab_pin.sym} 2220 100 0 1 {name=l24 sig_type=std_logic lab=VDDA}
-T {nor stack, 2x unit} 2140 150 0 0 0.2 0.2 {}
+T {nor stack, as m5} 2140 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 320 0 0 {name=M7 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 320 0 0 {name=l25 sig_type=std_logic lab=IN}
 C {lab_pin.sym} 320 290 0 1 {name=l26 sig_type=std_logic lab=ng}
 C {lab_pin.sym} 320 350 0 1 {name=l27 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 320 320 0 1 {name=l28 sig_type=std_logic lab=VSS}
-T {nor: 8 pf nmos gate in 0.5 ns, rise matched to fall} 240 370 0 0 0.2 0.2 {}
+T {nor pull-down: 8 pf nmos off in 0.5 ns} 240 370 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 680 320 0 0 {name=M8 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 660 320 0 0 {name=l29 sig_type=std_logic lab=pgb}
 C {lab_pin.sym} 700 290 0 1 {name=l30 sig_type=std_logic lab=ng}
@@ -106,3 +106,9 @@ C {lab_pin.sym} 1460 510 0 1 {name=l62 sig_type=std_logic lab=nf}
 C {lab_pin.sym} 1460 570 0 1 {name=l63 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1460 540 0 1 {name=l64 sig_type=std_logic lab=VSS}
 T {pd footer, in series, as m15} 1380 590 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1820 540 0 0 {name=M17 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1800 540 0 0 {name=l65 sig_type=std_logic lab=PD}
+C {lab_pin.sym} 1840 510 0 1 {name=l66 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 1840 570 0 1 {name=l67 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1840 540 0 1 {name=l68 sig_type=std_logic lab=VSS}
+T {pd clamp: holds the 8 pf plate at vss in power-down, about 250 ns} 1760 590 0 0 0.2 0.2 {}
