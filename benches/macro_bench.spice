@@ -13,8 +13,12 @@ rddl vddl_src vddl 0.5
 * clock, power-down and reference
 vclk clk_src 0 pulse(0 {vdd} 105n 1n 1n 24n 50n)
 rclk clk_src clk 50
-vpd pd_src 0 pwl(0 0 50n {vdd} 200n {vdd} 201n 0)
+vpd pd_start 0 pwl(0 0 50n {vdd} 200n {vdd} 201n 0)
+bpd pd_src 0 v = max(v(pd_start), v(pd_tail))
 rpd pd_src pd 50
+
+* power-down entry, driven by a bench controller that asserts PD again
+rpdtail pd_tail 0 1g
 vref vref_src 0 pwl(0 0 50n 1.2)
 rref vref_src vref 1k
 

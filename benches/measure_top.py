@@ -13,6 +13,7 @@ NAMES = {
     "vboost": "v(vboost)", "ready": "v(ready)", "pump": "v(xdut.pump)", "row": "v(row)", "rowg": "v(rowg)",
     "en": "v(xdut.en)", "pd": "v(pd)", "bus": "v(bus_src)", "vddl": "v(vddl_src)",
 }
+EMPTY = 0.1
 
 
 MACRO_NETS = ["vdda", "vddl", "0", "vref", "clk", "pd", "row", "rowg", "ready", "vboost"]
@@ -120,11 +121,15 @@ def measure(data):
     if not releases:
         raise MeasureError("PD never falls")
     t_release = releases[0]
-    rises = [t for t in crossings(time, ready, 0.45 * vddl, 0.55 * vddl) if t > t_release]
+    entries = [t for t in crossings(time, pd, 0.45 * vdda, 0.55 * vdda) if t > t_release]
+    if not entries:
+        raise MeasureError("PD is never asserted again after its release")
+    t_entry = entries[0]
+    rises = [t for t in crossings(time, ready, 0.45 * vddl, 0.55 * vddl) if t_release < t < t_entry]
     if not rises:
         raise MeasureError("READY never rises after PD release")
-    if ready[-1] < 0.55 * vddl:
-        raise MeasureError("READY is not high at the end of the run")
+    if value_at(time, ready, t_entry) < 0.55 * vddl:
+        raise MeasureError("READY is not high when PD is asserted again")
     t_ready = rises[-1]
     figures["ready_pulses_early"] = len(rises) - 1
     figures["t_ready_us"] = (t_ready - t_release) * 1e6
@@ -137,7 +142,7 @@ def measure(data):
     figures["ready_excursion_v"] = float(np.max(np.abs(ready[before])))
 
     # level over two whole ripple periods
-    fires = [t for t in crossings(time, pump, 0.45 * vdda, 0.55 * vdda) if t >= t_ready]
+    fires = [t for t in crossings(time, pump, 0.45 * vdda, 0.55 * vdda) if t_ready <= t < t_entry]
     if len(fires) < 3:
         raise MeasureError(f"{len(fires)} comparator firings after READY, where three are needed")
     level = mean_between(time, vboost, fires[0], fires[2])
@@ -146,7 +151,7 @@ def measure(data):
     figures["ready_err_pct"] = abs(value_at(time, vboost, t_ready) - level) / level * 100
 
     # row reset
-    row_rises = [t for t in crossings(time, row, 0.45 * vdda, 0.55 * vdda) if t > t_ready]
+    row_rises = [t for t in crossings(time, row, 0.45 * vdda, 0.55 * vdda) if t_ready < t < t_entry]
     row_falls = [t for t in crossings(time, row, 0.45 * vdda, 0.55 * vdda, rising=False) if row_rises and t > row_rises[0]]
     if not row_rises or not row_falls:
         raise MeasureError("no whole ROW pulse after READY")
@@ -158,7 +163,7 @@ def measure(data):
     if pulse_v[lowest] >= threshold:
         figures["recover_ns"] = 0.0
     else:
-        after_time, after_v = window(time, vboost, pulse_time[lowest], end)
+        after_time, after_v = window(time, vboost, pulse_time[lowest], t_entry)
         upward = crossings(after_time, after_v, threshold, threshold)
         if not upward:
             raise MeasureError("the output never comes back within the recovery band")
@@ -166,7 +171,7 @@ def measure(data):
 
     # reset nodes after the switch opens
     high = value_at(time, rowg, t_row + 0.9 * (t_row_end - t_row))
-    gate_falls = [t for t in crossings(time, rowg, 0.45 * high, 0.55 * high, rising=False) if t > t_row]
+    gate_falls = [t for t in crossings(time, rowg, 0.45 * high, 0.55 * high, rising=False) if t_row < t < t_entry]
     if not gate_falls:
         raise MeasureError("ROWG never falls after the row pulse")
     sample = gate_falls[0] + SAMPLE_DELAY
@@ -176,17 +181,33 @@ def measure(data):
     figures["reset_worst_column"] = worst + 1
 
     # ripple window
-    figures["vmin_v"] = float(window(time, vboost, t_ready, end)[1].min())
-    figures["vmax_v"] = float(window(time, vboost, t_release, end)[1].max())
+    figures["vmin_v"] = float(window(time, vboost, t_ready, t_entry)[1].min())
+    figures["vmax_v"] = float(window(time, vboost, t_release, t_entry)[1].max())
 
     # comparator bias at the first pump clock against its final value
     enables = [t for t in crossings(time, en, 0.45 * vdda, 0.55 * vdda) if t > t_release]
     if not enables:
         raise MeasureError("EN never rises")
-    final = bias[-1]
+    final = value_at(time, bias, t_entry)
     if final <= 0:
-        raise MeasureError("the comparator bias current is zero at the end")
+        raise MeasureError("the comparator bias current is zero when PD is asserted again")
     figures["bias_ratio"] = value_at(time, bias, enables[0]) / final
+
+    # supply current drawn from VDDA while the macro is on
+    on_time, supply = window(time, -vector(data, "i(vdda)"), t_release, t_entry)
+    figures["vdda_peak_ma"] = float(supply.max()) * 1e3
+    figures["vdda_slew_ma_ns"] = float(np.max(np.abs(np.diff(supply) / np.diff(on_time)))) * 1e-6
+
+    # power-down entry
+    empty = [t for t in crossings(time, vboost, EMPTY, EMPTY, rising=False) if t > t_entry]
+    if not empty:
+        raise MeasureError(f"VBOOST does not fall below {EMPTY} V after PD is asserted")
+    figures["tail_discharge_us"] = (empty[0] - t_entry) * 1e6
+    figures["tail_ready_v"] = float(ready[-1])
+    figures["tail_rowg_v"] = float(rowg[-1])
+    nodes = [name for name in data if name.startswith("v(") and name not in (NAMES["bus"], NAMES["vddl"])
+             and (name.startswith("v(xdut.") or name in ("v(vboost)", "v(rowg)", "v(ready)"))]
+    figures["tail_node_min_v"] = min(float(window(time, data[name], t_entry, end)[1].min()) for name in nodes)
     return figures
 
 

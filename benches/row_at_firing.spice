@@ -17,8 +17,16 @@ aend fire3_late fire3_late_n gate_inv
 arow [fire3_d fire3_late_n] row_d row_and
 .model row_and d_and(rise_delay=1n fall_delay=1n)
 
-* end of run, 300 ns after the row pulse
-afinish fire3_late finish_d finish_delay
-.model finish_delay d_buffer(rise_delay=300n fall_delay=1n)
+* power-down 300 ns after the row pulse, and the end of the run once VBOOST is below 0.1 V
+* PD clears the controller through READY, so the assertion is latched
+atail fire3_late tail_pre tail_delay
+.model tail_delay d_buffer(rise_delay=300n fall_delay=1n)
+atailff high_d tail_pre NULL NULL tail_d NULL fire_ff
+apdtail [tail_d] [pd_tail] pd_dac
+.model pd_dac dac_bridge(out_low=0 out_high={vdd} t_rise=1n t_fall=1n)
+avboost [vboost] [vboost_d] empty_bridge
+.model empty_bridge adc_bridge(in_low=0.1 in_high=0.1)
+aempty vboost_d empty_d gate_inv
+afinish [tail_d empty_d] finish_d row_and
 adone [finish_d] [finish] mark_dac
 .model mark_dac dac_bridge(out_low=0 out_high=1 t_rise=1n t_fall=1n)

@@ -22,11 +22,12 @@ def ramp(time, points):
 def waveforms(glitch=False, column_errors=None):
     """A run with known answers: release at 200.5 ns, a firing before READY at 1.2 us, READY at 1.7005 us, firings
     each microsecond from 3 us on,
-    a row at 5.0025 us, a sawtooth between 3.30 and 3.33 V (level 3.315 V) and a droop to 3.25 V."""
+    a row at 5.0025 us, a sawtooth between 3.30 and 3.33 V (level 3.315 V), a droop to 3.25 V, and PD again at
+    7.0005 us with VBOOST falling linearly to 0 V at 8 us."""
     time = np.round(np.arange(0, 9e-6 + 0.5e-9, 0.5e-9), 15)
     data = {"time": time}
-    data["v(pd)"] = ramp(time, [(200e-9, 1.8), (201e-9, 0.0)])
-    ready = [(1.7e-6, 0.0), (1.701e-6, 1.2)]
+    data["v(pd)"] = ramp(time, [(200e-9, 1.8), (201e-9, 0.0), (7.0e-6, 0.0), (7.001e-6, 1.8)])
+    ready = [(1.7e-6, 0.0), (1.701e-6, 1.2), (7.01e-6, 1.2), (7.011e-6, 0.0)]
     if glitch:
         ready = [(0.5e-6, 0.0), (0.501e-6, 1.2), (0.53e-6, 1.2), (0.531e-6, 0.0)] + ready
     data["v(ready)"] = ramp(time, ready)
@@ -43,10 +44,13 @@ def waveforms(glitch=False, column_errors=None):
     boost = [(0.2e-6, 0.0), (1.5e-6, 3.45), (1.6e-6, 3.40), (1.7005e-6, 3.40), (3e-6 - 1e-12, 3.30)]
     for start in (3e-6, 4e-6):
         boost += [(start, 3.33), (start + 1e-6 - 1e-12, 3.30)]
-    boost += [(5e-6, 3.33), (5.002e-6, 3.33), (5.052e-6, 3.25), (5.152e-6, 3.33), (9e-6, 3.33)]
+    boost += [(5e-6, 3.33), (5.002e-6, 3.33), (5.052e-6, 3.25), (5.152e-6, 3.33), (7e-6, 3.33), (8e-6, 0.0)]
     data["v(vboost)"] = ramp(time, boost)
     data["v(row)"] = ramp(time, [(5.002e-6, 0.0), (5.003e-6, 1.8), (5.502e-6, 1.8), (5.503e-6, 0.0)])
     data["v(rowg)"] = ramp(time, [(5.005e-6, 0.0), (5.006e-6, 3.3), (5.505e-6, 3.3), (5.506e-6, 0.0)])
+
+    data["i(vdda)"] = -ramp(time, [(3e-6, 0.0), (3.001e-6, 2e-3), (3.003e-6, 0.0)])
+    data["v(xdut.divb)"] = ramp(time, [(7e-6, 0.0), (7.5e-6, -0.2), (8.5e-6, 0.0)])
 
     errors = column_errors or {37: 0.012}
     for column in range(1, 65):
@@ -79,6 +83,26 @@ def test_known_answer():
     assert figures["vmin_v"] == pytest.approx(3.25, abs=1e-4)
     assert figures["vmax_v"] == pytest.approx(3.45, abs=1e-4)
     assert figures["bias_ratio"] == pytest.approx(0.75, abs=0.005)
+    assert figures["vdda_peak_ma"] == pytest.approx(2.0, abs=1e-6)
+    assert figures["vdda_slew_ma_ns"] == pytest.approx(2.0, abs=1e-3)
+    assert figures["tail_discharge_us"] == pytest.approx(8.0 - 0.1 / 3.33 - 7.0005, abs=1e-3)
+    assert figures["tail_ready_v"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["tail_rowg_v"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["tail_node_min_v"] == pytest.approx(-0.2, abs=1e-6)
+
+
+def test_power_down_entry_is_needed():
+    data = waveforms()
+    data["v(pd)"] = ramp(data["time"], [(200e-9, 1.8), (201e-9, 0.0)])
+    with pytest.raises(measure_top.MeasureError, match="PD is never asserted again"):
+        measure_top.measure(data)
+
+
+def test_vboost_must_empty_after_power_down():
+    data = waveforms()
+    data["v(vboost)"] = np.maximum(data["v(vboost)"], 0.5)
+    with pytest.raises(measure_top.MeasureError, match="does not fall below"):
+        measure_top.measure(data)
 
 
 @pytest.mark.parametrize("errors, column, expected", [
