@@ -10,7 +10,7 @@ SEQ := build/seq/benlift_seq.spice
 COSIM := build/seq/benlift_seq_cosim.vvp
 KIT_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 
-.PHONY: all deps netlists seq test logic-test top spread crossings clean
+.PHONY: all deps netlists seq layout test logic-test top spread crossings clean
 
 all: netlists seq
 
@@ -36,6 +36,13 @@ $(COSIM): $(SEQ) logic/benlift_seq_cosim.v
 	iverilog -g2012 -Wno-timescale -o $@ -s benlift_seq_cosim \
 	  $(KIT_VERILOG)/sg13g2_stdcell.v $(KIT_VERILOG)/sg13g2_udp.v build/seq/benlift_seq.v logic/benlift_seq_cosim.v \
 	  >build/seq/cosim.log 2>&1 || { cat build/seq/cosim.log; exit 1; }
+
+layout: build/layout/doubler.gds
+
+build/layout/doubler.gds: layout/doubler.tcl
+	@rm -rf build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc $< </dev/null >build/layout.log 2>&1
+	@test -s $@ -a -s build/layout/doubler.mag || { tail -20 build/layout.log; echo "magic wrote no layout"; exit 1; }
 
 logic-test:
 	$(MAKE) -C logic test
