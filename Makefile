@@ -40,7 +40,7 @@ $(COSIM): $(SEQ) logic/benlift_seq_cosim.v
 layout: build/layout/doubler.gds
 
 build/layout/doubler.gds: layout/doubler.tcl
-	@rm -rf build/layout
+	@rm -rf build/layout && mkdir -p build
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc $< </dev/null >build/layout.log 2>&1
 	@test -s $@ -a -s build/layout/doubler.mag || { tail -20 build/layout.log; echo "magic wrote no layout"; exit 1; }
 

@@ -274,7 +274,11 @@ proc draw_block {block left} {
         }
         set ring_left [expr {$x + $well_margin}]
         set x [expr {$ring_left + $ring_width + $ring_gap}]
+        set gaps {}
         foreach member $members {
+            if {$x > $ring_left + $ring_width + $ring_gap} {
+                lappend gaps [expr {$x - $device_gap / 2.0}]
+            }
             lassign $device($cell.$member) dkind width length fingers drain gate source
             set name [device_cell $dkind $width $length $fingers]
             lassign $cells($name) first centre gate_y step finger
@@ -331,10 +335,19 @@ proc draw_block {block left} {
         set net [net_of $block_name $map $bulk]
         lassign [track_edges $sd $net] low high
         foreach side [list $ring_left [expr {$ring_right - $ring_width}]] {
-            rect $contact $side $ring_bottom [expr {$side + $ring_width}] $outer_top
-            rect metal1 $side $low [expr {$side + $ring_width}] $ring_bottom
-            rect via1 $side $low [expr {$side + $ring_width}] $high
+            rect $tap $side $ring_bottom [expr {$side + $ring_width}] $outer_top
+            rect $contact [expr {$side + 0.07}] [expr {$ring_bottom + 0.07}] \
+                [expr {$side + $ring_width - 0.07}] [expr {$outer_top - 0.07}]
+            rect metal1 [expr {$side + 0.07}] $low [expr {$side + $ring_width - 0.07}] [expr {$ring_bottom + 0.3}]
+            rect via1 [expr {$side + 0.07}] $low [expr {$side + $ring_width - 0.07}] $high
             dict lappend sd_xs $net [expr {$side + $ring_width / 2.0}]
+        }
+
+        # contacted islands between devices, which keep every part of the ring within 6 um of a contact
+        foreach gap $gaps {
+            foreach edge [list $ring_bottom $ring_top] {
+                rect $contact [expr {$gap - 0.15}] [expr {$edge + 0.07}] [expr {$gap + 0.15}] [expr {$edge + $ring_width - 0.07}]
+            }
         }
         if {$kind eq "p"} {
             rect nwell [expr {$ring_left - $well_margin}] [expr {$ring_bottom - $well_margin}] \
@@ -476,7 +489,8 @@ foreach side {-1 1} fine {tfa tfb} coarse {tca tcb} {
         set list [lsort -real [dict get $sd_xs $net]]
         set near [expr {$side > 0 ? [lindex $list 0] : [lindex $list end]}]
         rect metal2 [expr {min($near, $x - 1.5)}] $low [expr {max($near, $x + 1.5)}] $high
-        stack {via2 via3 via4 via5} [expr {$x - 1.5}] $low [expr {$x + 1.5}] $high
+        stack {via2 via3 via4 metal6} [expr {$x - 1.5}] $low [expr {$x + 1.5}] $high
+        rect via5 [expr {$x - 1.1}] [expr {$low + 0.35}] [expr {$x + 1.1}] [expr {$high - 0.35}]
     }
     lassign [track_edges $sd $fine] low high
     set plate_edge [expr {$side * ($fine_centre - $fine_side / 2.0 + 2)}]
