@@ -12,7 +12,7 @@ KIT_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 
 .PHONY: all deps netlists seq layout test logic-test top spread crossings clean
 
-all: netlists seq
+all: netlists seq layout
 
 netlists: $(NETLISTS)
 
