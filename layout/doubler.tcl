@@ -6,10 +6,10 @@ set devices {
 
     drvf.M1   p   5    0.4   1   pg    IN      VDDA    VDDA
     drvf.M2   p   5    0.4   1   pg    ngb     VDDA    VDDA
-    drvf.M3   n   2    0.45  1   pg    IN      pgx     VSS
-    drvf.M4   n   2    0.45  1   pgx   ngb     VSS     VSS
-    drvf.M5   p   5    0.4   1   ngx   IN      VDDA    VDDA
-    drvf.M6   p   5    0.4   1   ng    pgb     ngx     VDDA
+    drvf.M3   n   0.3  0.45  1   pg    IN      pgx     VSS
+    drvf.M4   n   0.3  0.45  1   pgx   ngb     VSS     VSS
+    drvf.M5   p   0.6  0.4   1   ngx   IN      VDDA    VDDA
+    drvf.M6   p   0.6  0.4   1   ng    pgb     ngx     VDDA
     drvf.M7   n   2    0.45  1   ng    IN      VSS     VSS
     drvf.M8   n   2    0.45  1   ng    pgb     VSS     VSS
     drvf.M9   p   2    0.4   1   ngb   ng      VDDA    VDDA
@@ -20,13 +20,14 @@ set devices {
     drvf.M14  p   40   0.4   4   OUT   pg      ph      VDDA
     drvf.M15  n   14   0.45  2   OUT   ng      nf      VSS
     drvf.M16  n   14   0.45  2   nf    PDB     VSS     VSS
+    drvf.M17  n   0.5  0.45  1   OUT   PD      VSS     VSS
 
     drvc.M1   p   15   0.4   2   pg    IN      VDDA    VDDA
     drvc.M2   p   15   0.4   2   pg    ngb     VDDA    VDDA
-    drvc.M3   n   6    0.45  1   pg    IN      pgx     VSS
-    drvc.M4   n   6    0.45  1   pgx   ngb     VSS     VSS
-    drvc.M5   p   15   0.4   2   ngx   IN      VDDA    VDDA
-    drvc.M6   p   15   0.4   2   ng    pgb     ngx     VDDA
+    drvc.M3   n   0.9  0.45  1   pg    IN      pgx     VSS
+    drvc.M4   n   0.9  0.45  1   pgx   ngb     VSS     VSS
+    drvc.M5   p   1.8  0.4   1   ngx   IN      VDDA    VDDA
+    drvc.M6   p   1.8  0.4   1   ng    pgb     ngx     VDDA
     drvc.M7   n   6    0.45  1   ng    IN      VSS     VSS
     drvc.M8   n   6    0.45  1   ng    pgb     VSS     VSS
     drvc.M9   p   6    0.4   1   ngb   ng      VDDA    VDDA
@@ -37,6 +38,7 @@ set devices {
     drvc.M14  p   120  0.4   12  OUT   pg      ph      VDDA
     drvc.M15  n   42   0.45  6   OUT   ng      nf      VSS
     drvc.M16  n   42   0.45  6   nf    PDB     VSS     VSS
+    drvc.M17  n   1.5  0.45  1   OUT   PD      VSS     VSS
 
     core.MNFA  n  4    0.6   1   tfa     tfb     VDDA    VSS
     core.MNFB  n  4    0.6   1   tfb     tfa     VDDA    VSS
@@ -67,7 +69,7 @@ set groups(inv) {
 }
 set groups(drvf) {
     {p VDDA {M1 M2 M5 M6 M9 M11 M13 M14}}
-    {n VSS {M3 M4 M7 M8 M10 M12 M15 M16}}
+    {n VSS {M3 M4 M7 M8 M10 M12 M15 M16 M17}}
 }
 set groups(drvc) $groups(drvf)
 set groups(core) {
@@ -108,14 +110,13 @@ set crossings(inv) {}
 set crossings(drvf) {}
 set crossings(drvc) {}
 
-# rules used here, in um
-set pitch 0.6
+# spacings and widths, in um
+set track_space 0.6
 set ring_width 0.6
 set ring_gap 1.0
 set well_margin 0.7
 set group_gap 4.0
 set device_gap 1.2
-set row_top 10.0
 set sd_stub 0.4
 set gate_stub 0.36
 set crossing_width 0.5
@@ -174,14 +175,16 @@ proc cap_cell {side} {
     return $name
 }
 
-# device table
+# device table; the tallest finger sets the height of the row
+set row_top 0
 foreach {name kind width length fingers drain gate source bulk} $devices {
     set device($name) [list $kind $width $length $fingers $drain $gate $source $bulk]
+    set row_top [expr {max($row_top, double($width) / $fingers)}]
 }
 
 # track heights, shared tracks first so that they line up across blocks
 proc track_places {list start direction} {
-    global pitch
+    global track_space
     set places {}
     set edge $start
     foreach track $list {
@@ -189,7 +192,7 @@ proc track_places {list start direction} {
         set near $edge
         set far [expr {$edge + $direction * $width}]
         dict set places $net [list [expr {($near + $far) / 2.0}] $width]
-        set edge [expr {$far + $direction * $pitch}]
+        set edge [expr {$far + $direction * $track_space}]
     }
     return $places
 }
@@ -421,11 +424,16 @@ set centres [dict create \
     xcb [expr {$coarse_centre - [block_width drvc] / 2.0}]]
 
 set lowest 0
+set previous -1e9
 foreach block $blocks {
     set name [lindex $block 0]
     set left [dict get $centres $name]
+    if {$left < $previous + $group_gap} {
+        error "block $name overlaps the block to its left; widen the floorplan"
+    }
     lassign [draw_block $block $left] right sd gates sd_xs gate_xs
     set drawn($name) [list $left $right $sd $gates $sd_xs $gate_xs]
+    set previous $right
     dict for {net place} $sd {
         set lowest [expr {min($lowest, [lindex [track_edges $sd $net] 0])}]
     }
