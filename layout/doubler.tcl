@@ -21,6 +21,7 @@ set devices {
     drvf.M15  n   14   0.45  2   OUT   ng      nf      VSS
     drvf.M16  n   14   0.45  2   nf    PDB     VSS     VSS
     drvf.M17  n   0.5  0.45  1   OUT   PD      VSS     VSS
+    drvf.M18  n   0.5  0.45  1   nf    PD      VSS     VSS
 
     drvc.M1   p   15   0.4   2   pg    IN      VDDA    VDDA
     drvc.M2   p   15   0.4   2   pg    ngb     VDDA    VDDA
@@ -39,6 +40,7 @@ set devices {
     drvc.M15  n   42   0.45  6   OUT   ng      nf      VSS
     drvc.M16  n   42   0.45  6   nf    PDB     VSS     VSS
     drvc.M17  n   1.5  0.45  1   OUT   PD      VSS     VSS
+    drvc.M18  n   1    0.45  1   nf    PD      VSS     VSS
 
     core.MNFA  n  4    0.6   1   tfa     tfb     VDDA    VSS
     core.MNFB  n  4    0.6   1   tfb     tfa     VDDA    VSS
@@ -69,7 +71,7 @@ set groups(inv) {
 }
 set groups(drvf) {
     {p VDDA {M1 M2 M5 M6 M9 M11 M13 M14}}
-    {n VSS {M3 M4 M7 M8 M10 M12 M15 M16 M17}}
+    {n VSS {M3 M4 M7 M8 M10 M12 M15 M16 M17 M18}}
 }
 set groups(drvc) $groups(drvf)
 set groups(core) {

@@ -325,3 +325,9 @@ C {lab_pin.sym} 20 1970 0 1 {name=l210 sig_type=std_logic lab=PUMP}
 C {lab_pin.sym} 20 2030 0 1 {name=l211 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 2000 0 1 {name=l212 sig_type=std_logic lab=VSS}
 T {logic, min size} 70 1990 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1260 2200 0 0 {name=MHR l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1240 2200 0 0 {name=l213 sig_type=std_logic lab=PD}
+C {lab_pin.sym} 1280 2170 0 1 {name=l214 sig_type=std_logic lab=hs}
+C {lab_pin.sym} 1280 2230 0 1 {name=l215 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1280 2200 0 1 {name=l216 sig_type=std_logic lab=VSS}
+T {holds hs in pd: nb's fall through the 6u gates drove it to -0.46 v} 1330 2190 0 0 0.2 0.2 {}
