@@ -118,25 +118,23 @@ C {lab_pin.sym} 1740 480 0 0 {name=l73 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 1740 500 0 0 {name=l74 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1740 520 0 0 {name=l75 sig_type=std_logic lab=gfn}
 C {lab_pin.sym} 1740 540 0 0 {name=l76 sig_type=std_logic lab=gf}
-C {clkgen_nand3.sym} 2200 540 0 0 {name=x16}
+C {clkgen_nand2.sym} 2200 540 0 0 {name=x16}
 C {lab_pin.sym} 2120 480 0 0 {name=l77 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 2120 500 0 0 {name=l78 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2120 520 0 0 {name=l79 sig_type=std_logic lab=ck}
-C {lab_pin.sym} 2120 540 0 0 {name=l80 sig_type=std_logic lab=qr}
-C {lab_pin.sym} 2120 560 0 0 {name=l81 sig_type=std_logic lab=coarse}
-C {lab_pin.sym} 2120 580 0 0 {name=l82 sig_type=std_logic lab=gcrn}
+C {lab_pin.sym} 2120 540 0 0 {name=l80 sig_type=std_logic lab=enr}
+C {lab_pin.sym} 2120 560 0 0 {name=l81 sig_type=std_logic lab=gcrn}
 C {clkgen_inv.sym} 300 760 0 0 {name=x17}
 C {lab_pin.sym} 220 700 0 0 {name=l83 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 220 720 0 0 {name=l84 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 220 740 0 0 {name=l85 sig_type=std_logic lab=gcrn}
 C {lab_pin.sym} 220 760 0 0 {name=l86 sig_type=std_logic lab=gcr}
-C {clkgen_nand3.sym} 680 760 0 0 {name=x18}
+C {clkgen_nand2.sym} 680 760 0 0 {name=x18}
 C {lab_pin.sym} 600 700 0 0 {name=l87 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 600 720 0 0 {name=l88 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 600 740 0 0 {name=l89 sig_type=std_logic lab=ckn}
-C {lab_pin.sym} 600 760 0 0 {name=l90 sig_type=std_logic lab=qf}
-C {lab_pin.sym} 600 780 0 0 {name=l91 sig_type=std_logic lab=coarse}
-C {lab_pin.sym} 600 800 0 0 {name=l92 sig_type=std_logic lab=gcfn}
+C {lab_pin.sym} 600 760 0 0 {name=l90 sig_type=std_logic lab=enf}
+C {lab_pin.sym} 600 780 0 0 {name=l91 sig_type=std_logic lab=gcfn}
 C {clkgen_inv.sym} 1060 760 0 0 {name=x19}
 C {lab_pin.sym} 980 700 0 0 {name=l93 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 980 720 0 0 {name=l94 sig_type=std_logic lab=VSS}
@@ -284,3 +282,27 @@ C {lab_pin.sym} 1740 1360 0 0 {name=l208 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 1740 1380 0 0 {name=l209 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1740 1400 0 0 {name=l210 sig_type=std_logic lab=cb}
 C {lab_pin.sym} 1740 1420 0 0 {name=l211 sig_type=std_logic lab=TAPLO}
+T {clock gates: the clock is the top input, next to the output, and a static enable the bottom one. x16 and x18 were nand3 with coarse in the stack, whose inner nodes floated at 0 v while coarse was low and were kicked to -0.35 v by each clock fall; coarse now joins the latched enable in x40 to x43} 600 600 0 0 0.2 0.2 {}
+C {clkgen_nand2.sym} 300 1640 0 0 {name=x40}
+C {lab_pin.sym} 220 1580 0 0 {name=l212 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 220 1600 0 0 {name=l213 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 220 1620 0 0 {name=l214 sig_type=std_logic lab=qr}
+C {lab_pin.sym} 220 1640 0 0 {name=l215 sig_type=std_logic lab=coarse}
+C {lab_pin.sym} 220 1660 0 0 {name=l216 sig_type=std_logic lab=enrn}
+C {clkgen_inv.sym} 680 1640 0 0 {name=x41}
+C {lab_pin.sym} 600 1580 0 0 {name=l217 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 600 1600 0 0 {name=l218 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 600 1620 0 0 {name=l219 sig_type=std_logic lab=enrn}
+C {lab_pin.sym} 600 1640 0 0 {name=l220 sig_type=std_logic lab=enr}
+C {clkgen_nand2.sym} 1060 1640 0 0 {name=x42}
+C {lab_pin.sym} 980 1580 0 0 {name=l221 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 980 1600 0 0 {name=l222 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 980 1620 0 0 {name=l223 sig_type=std_logic lab=qf}
+C {lab_pin.sym} 980 1640 0 0 {name=l224 sig_type=std_logic lab=coarse}
+C {lab_pin.sym} 980 1660 0 0 {name=l225 sig_type=std_logic lab=enfn}
+C {clkgen_inv.sym} 1440 1640 0 0 {name=x43}
+C {lab_pin.sym} 1360 1580 0 0 {name=l226 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 1360 1600 0 0 {name=l227 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1360 1620 0 0 {name=l228 sig_type=std_logic lab=enfn}
+C {lab_pin.sym} 1360 1640 0 0 {name=l229 sig_type=std_logic lab=enf}
+T {enable of the coarse gated clocks: latched decision and coarse, static while the clock is high} 300 1720 0 0 0.2 0.2 {}

@@ -33,3 +33,9 @@ C {lab_pin.sym} 1460 70 0 1 {name=l14 sig_type=std_logic lab=x1}
 C {lab_pin.sym} 1460 130 0 1 {name=l15 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1460 100 0 1 {name=l16 sig_type=std_logic lab=VSS}
 T {minimum} 1380 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1820 100 0 0 {name=MC l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1800 100 0 0 {name=l17 sig_type=std_logic lab=x1}
+C {lab_pin.sym} 1840 70 0 1 {name=l18 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 1840 130 0 1 {name=l19 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 1840 100 0 1 {name=l20 sig_type=std_logic lab=VDDA}
+T {pmos gate capacitor on x1, inverted while x1 is low: the fall of b with a off, or of a with b off, kicked the floating x1 to -0.31 v} 1760 150 0 0 0.2 0.2 {}
