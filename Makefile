@@ -12,7 +12,11 @@ KIT_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 
 .PHONY: all deps netlists seq layout test logic-test top spread crossings clean
 
-all: netlists seq layout
+all: netlists seq layout build/top_save.spice
+
+# the top bench saves every node of the macro's devices, the doubler's as extracted
+build/top_save.spice: benches/save_nodes.py benches/measure_top.py spice/benlift.spice $(NETLISTS) build/extracted/doubler_nf.spice
+	$(PYTHON) benches/save_nodes.py $@ spice/benlift.spice $(filter-out build/xschem/doubler.spice,$(NETLISTS)) build/extracted/doubler_nf.spice
 
 netlists: $(NETLISTS)
 
@@ -37,7 +41,13 @@ $(COSIM): $(SEQ) logic/benlift_seq_cosim.v
 	  $(KIT_VERILOG)/sg13g2_stdcell.v $(KIT_VERILOG)/sg13g2_udp.v build/seq/benlift_seq.v logic/benlift_seq_cosim.v \
 	  >build/seq/cosim.log 2>&1 || { cat build/seq/cosim.log; exit 1; }
 
-layout: build/layout/doubler.gds
+layout: build/layout/doubler.gds build/extracted/doubler_nf.spice
+
+# Magic's extraction (signoff extract), with the fingers of each device joined as in the schematic: the netlist that
+# the macro's benches simulate for the doubler
+build/extracted/doubler_nf.spice: build/layout/doubler.gds layout/merge_fingers.py
+	signoff extract signoff/doubler.toml doubler >build/extract.log 2>&1 || { cat build/extract.log; exit 1; }
+	$(PYTHON) layout/merge_fingers.py build/extracted/doubler.spice >$@.tmp && mv $@.tmp $@
 
 build/layout/doubler.gds: layout/doubler.tcl
 	@rm -rf build/layout && mkdir -p build

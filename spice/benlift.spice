@@ -21,12 +21,9 @@ xlup VDDA VSS VDDLS ENL RSTN EN lsup
 xldn VDDLS VSS CLKO LPUMP RST CLKL LPUMPL RSTNL lsdn
 xseq VDDLS VSS CLKL RSTNL LPUMPL ENL READYI benlift_seq
 
-* estimated wire loads
+* estimated wire loads between the blocks; the doubler's own wires, its plate-phase inputs included, come with its
+* extraction. VBOOST keeps its estimate: it is routed over the macro to the reservoir, divider, switch and row driver
 xw1 VBOOST VSS cparasitic c=300f
-xw2 PFA VSS cparasitic c=40f
-xw3 PFB VSS cparasitic c=40f
-xw4 PCA VSS cparasitic c=40f
-xw5 PCB VSS cparasitic c=40f
 xw6 FBH VSS cparasitic c=15f
 xw7 FBL VSS cparasitic c=15f
 xw8 PUMP VSS cparasitic c=20f
