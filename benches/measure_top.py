@@ -14,6 +14,7 @@ NAMES = {
     "en": "v(xdut.en)", "pd": "v(pd)", "bus": "v(bus_src)", "vddl": "v(vddl_src)",
 }
 EMPTY = 0.1
+PD_EDGE_MARGIN = 2e-9
 
 
 MACRO_NETS = ["vdda", "vddl", "0", "vref", "clk", "pd", "row", "rowg", "ready", "vboost"]
@@ -48,6 +49,43 @@ def load(path):
     if np.any(np.diff(table[:, 0]) < 0):
         raise MeasureError(f"{path}: time runs backwards")
     return {name.lower(): table[:, index] for index, name in enumerate(header)}
+
+
+def load_raw(path):
+    """The real vectors of an ngspice binary raw file (one transient plot), by name, as "v(node)" for voltages."""
+    try:
+        with open(path, "rb") as handle:
+            blob = handle.read()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from None
+    marker = blob.find(b"Binary:\n")
+    if marker < 0:
+        raise MeasureError(f"{path}: no Binary: section (is it a binary raw file?)")
+    header = blob[:marker].decode("latin-1").split("\n")
+    count = points = None
+    names, inside = [], False
+    for line in header:
+        if line.startswith("No. Variables:"):
+            count = int(line.split(":")[1])
+        elif line.startswith("No. Points:"):
+            points = int(line.split(":")[1])
+        elif line.startswith("Flags:") and "complex" in line:
+            raise MeasureError(f"{path}: complex data, where a transient plot is real")
+        elif line.startswith("Variables:"):
+            inside = True
+        elif inside and line.strip():
+            fields = line.split()
+            kind, name = fields[2], fields[1].lower()
+            names.append(f"v({name})" if kind == "voltage" and not name.startswith("v(") else name)
+    if count is None or points is None or len(names) != count:
+        raise MeasureError(f"{path}: the header does not list its variables and points")
+    body = np.frombuffer(blob, dtype="<f8", offset=marker + len("Binary:\n"))
+    if body.size != count * points:
+        raise MeasureError(f"{path}: {body.size} values where the header gives {count} x {points}")
+    table = body.reshape(points, count)
+    if not np.all(np.isfinite(table)):
+        raise MeasureError(f"{path}: a value is not finite")
+    return {name: table[:, index] for index, name in enumerate(names)}
 
 
 def vector(data, name):
@@ -197,6 +235,11 @@ def measure(data):
     on_time, supply = window(time, -vector(data, "i(vdda)"), t_release, t_entry)
     figures["vdda_peak_ma"] = float(supply.max()) * 1e3
     figures["vdda_slew_ma_ns"] = float(np.max(np.abs(np.diff(supply) / np.diff(on_time)))) * 1e-6
+    # the same from READY until PD's edge, while the columns reset from the VDDA that the pump shares; the bench's PD
+    # edge takes 1 ns, and its charge into the headers' gates is no pump current
+    on_time, supply = window(time, -vector(data, "i(vdda)"), t_ready, t_entry - PD_EDGE_MARGIN)
+    figures["vdda_peak_ready_ma"] = float(supply.max()) * 1e3
+    figures["vdda_slew_ready_ma_ns"] = float(np.max(np.abs(np.diff(supply) / np.diff(on_time)))) * 1e-6
 
     # power-down entry
     empty = [t for t in crossings(time, vboost, EMPTY, EMPTY, rising=False) if t > t_entry]
@@ -205,9 +248,7 @@ def measure(data):
     figures["tail_discharge_us"] = (empty[0] - t_entry) * 1e6
     figures["tail_ready_v"] = float(ready[-1])
     figures["tail_rowg_v"] = float(rowg[-1])
-    nodes = [name for name in data if name.startswith("v(") and name not in (NAMES["bus"], NAMES["vddl"])
-             and (name.startswith("v(xdut.") or name in ("v(vboost)", "v(rowg)", "v(ready)"))]
-    figures["tail_node_min_v"] = min(float(window(time, data[name], t_entry, end)[1].min()) for name in nodes)
+    figures["t_entry_us"] = t_entry * 1e6
     return figures
 
 
@@ -253,13 +294,17 @@ def devices(parts, top, instance, nets, prefix=""):
             yield from devices(parts, model, name, mapped, path)
 
 
-def device_voltage(data, parts, instance, model, nets):
-    """Largest voltage between two terminals of any device whose nodes were all saved, and how many were."""
+def device_voltage(data, parts, instance, model, nets, every=False):
+    """Largest voltage between two terminals of any device whose nodes were all saved, and how many were; with every,
+    a device with a node that was not saved is an error."""
     time = data["time"]
     worst, where, counted = 0.0, "", 0
     for name, nodes in devices(parts, model, instance, nets):
         waves = [np.zeros_like(time) if node in ("0", "gnd") else data.get(f"v({node})") for node in nodes]
         if any(wave is None for wave in waves):
+            if every:
+                missing = [node for node, wave in zip(nodes, waves) if wave is None]
+                raise MeasureError(f"{name}: node {missing[0]} is not among the saved vectors")
             continue
         counted += 1
         for first in range(len(waves)):
@@ -272,6 +317,22 @@ def device_voltage(data, parts, instance, model, nets):
     return worst, where, counted
 
 
+def lowest_node(data, parts, instance, model, nets, start=0.0):
+    """Lowest voltage, from start on, of any node of any device of the macro, and the node."""
+    time = data["time"]
+    nodes = sorted({node for _, terminals in devices(parts, model, instance, nets) for node in terminals}
+                   - {"0", "gnd"})
+    lowest, where = np.inf, ""
+    for node in nodes:
+        wave = data.get(f"v({node})")
+        if wave is None:
+            raise MeasureError(f"node {node} is not among the saved vectors")
+        value = float(window(time, wave, start, time[-1])[1].min())
+        if value < lowest:
+            lowest, where = value, node
+    return lowest, where
+
+
 def main(arguments):
     path = arguments[1] if len(arguments) > 1 else os.path.join(os.environ.get("SIGNOFF_DIR", "."), "top.dat")
     folder = os.path.dirname(os.path.abspath(path))
@@ -281,10 +342,18 @@ def main(arguments):
         parts = subcircuits([os.path.join(folder, "run.sp"), os.path.join(folder, "cells.spice")])
         if "benlift" not in parts:
             raise MeasureError("the run's netlist has no .subckt benlift")
-        worst, where, counted = device_voltage(data, parts, "xdut", "benlift", MACRO_NETS)
+        # every node of the macro, from the binary raw file that the deck writes beside top.dat
+        nodes = load_raw(os.path.join(folder, "top_nodes.raw"))
+        worst, where, counted = device_voltage(nodes, parts, "xdut", "benlift", MACRO_NETS, every=True)
         figures["vdev_max_v"] = worst
         figures["vdev_devices"] = counted
         print(f"largest device voltage on {where}")
+        lowest, where = lowest_node(nodes, parts, "xdut", "benlift", MACRO_NETS)
+        figures["vnode_min_v"] = lowest
+        print(f"lowest node {where}")
+        lowest, where = lowest_node(nodes, parts, "xdut", "benlift", MACRO_NETS, figures["t_entry_us"] * 1e-6)
+        figures["tail_node_min_v"] = lowest
+        print(f"lowest node after PD is asserted again {where}")
     except MeasureError as error:
         print(f"measure_top: {error}", file=sys.stderr)
         return 1

@@ -69,6 +69,21 @@ def write(path, data):
     return path
 
 
+def write_raw(path, data):
+    """An ngspice binary raw file of the voltages in data (names as v(node)), as the top deck's write gives."""
+    names = ["time"] + [name for name in data if name.startswith("v(")]
+    lines = ["Title: test", "Date: today", "Plotname: Transient Analysis", "Flags: real",
+             f"No. Variables: {len(names)}", f"No. Points: {len(data['time'])}", "Variables:"]
+    for index, name in enumerate(names):
+        kind = "time" if name == "time" else "voltage"
+        lines.append(f"\t{index}\t{name if name == 'time' else name[2:-1]}\t{kind}")
+    table = np.column_stack([data[name] for name in names]).astype("<f8")
+    with open(path, "wb") as handle:
+        handle.write(("\n".join(lines) + "\nBinary:\n").encode())
+        handle.write(table.tobytes())
+    return path
+
+
 def test_known_answer():
     figures = measure_top.measure(waveforms())
     assert figures["t_ready_us"] == pytest.approx(1.5, abs=1e-3)
@@ -85,10 +100,12 @@ def test_known_answer():
     assert figures["bias_ratio"] == pytest.approx(0.75, abs=0.005)
     assert figures["vdda_peak_ma"] == pytest.approx(2.0, abs=1e-6)
     assert figures["vdda_slew_ma_ns"] == pytest.approx(2.0, abs=1e-3)
+    assert figures["vdda_peak_ready_ma"] == pytest.approx(2.0, abs=1e-6)
+    assert figures["vdda_slew_ready_ma_ns"] == pytest.approx(2.0, abs=1e-3)
     assert figures["tail_discharge_us"] == pytest.approx(8.0 - 0.1 / 3.33 - 7.0005, abs=1e-3)
     assert figures["tail_ready_v"] == pytest.approx(0.0, abs=1e-9)
     assert figures["tail_rowg_v"] == pytest.approx(0.0, abs=1e-9)
-    assert figures["tail_node_min_v"] == pytest.approx(-0.2, abs=1e-6)
+    assert figures["t_entry_us"] == pytest.approx(7.0005, abs=1e-3)
 
 
 def test_power_down_entry_is_needed():
@@ -168,10 +185,53 @@ def run(path):
 
 def test_command_prints_figures(tmp_path):
     netlist(tmp_path)
-    done = run(write(tmp_path / "top.dat", device_waves(3.9, 0.0)))
+    data = device_waves(3.9, 0.0)
+    write_raw(tmp_path / "top_nodes.raw", data)
+    done = run(write(tmp_path / "top.dat", data))
     assert done.returncode == 0, done.stderr
     assert "reset_err_mv = 12" in done.stdout
-    assert "vdev_max_v = 3.9" in done.stdout and "vdev_devices = 2" in done.stdout
+    assert "vdev_max_v = 3.9" in done.stdout and "vdev_devices = 3" in done.stdout
+    assert "vnode_min_v = -0.3" in done.stdout and "lowest node xdut.xpair.unsaved" in done.stdout
+    assert "tail_node_min_v = -0.3" in done.stdout
+
+
+def test_command_fails_without_the_raw_file(tmp_path):
+    netlist(tmp_path)
+    done = run(write(tmp_path / "top.dat", device_waves(3.9, 0.0)))
+    assert done.returncode != 0 and "top_nodes.raw" in done.stderr
+
+
+def test_command_fails_when_a_node_is_not_saved(tmp_path):
+    netlist(tmp_path)
+    data = device_waves(3.9, 0.0)
+    raw = dict(data)
+    del raw["v(xdut.xpair.unsaved)"]
+    write_raw(tmp_path / "top_nodes.raw", raw)
+    done = run(write(tmp_path / "top.dat", data))
+    assert done.returncode != 0 and "xdut.xpair.unsaved" in done.stderr
+
+
+def test_truncated_raw_file_fails(tmp_path):
+    path = write_raw(tmp_path / "top_nodes.raw", device_waves(3.9, 0.0))
+    path.write_bytes(path.read_bytes()[:-8])
+    with pytest.raises(measure_top.MeasureError, match="values where the header"):
+        measure_top.load_raw(path)
+
+
+def test_raw_file_reads_back(tmp_path):
+    data = device_waves(3.9, 0.0)
+    read = measure_top.load_raw(write_raw(tmp_path / "top_nodes.raw", data))
+    assert np.array_equal(read["v(xdut.xpair.top)"], data["v(xdut.xpair.top)"])
+    assert np.array_equal(read["time"], data["time"])
+
+
+def test_lowest_node_from_a_start(tmp_path):
+    parts = netlist(tmp_path)
+    data = device_waves(2.0, -0.5)
+    lowest, where = measure_top.lowest_node(data, parts, "xdut", "benlift", measure_top.MACRO_NETS)
+    assert where == "xdut.xpair.low" and lowest == pytest.approx(-0.5, abs=1e-6)
+    lowest, where = measure_top.lowest_node(data, parts, "xdut", "benlift", measure_top.MACRO_NETS, 7.0e-6)
+    assert where == "xdut.xpair.unsaved" and lowest == pytest.approx(-0.3, abs=1e-6)
 
 
 def test_command_fails_without_the_run_netlist(tmp_path):
@@ -214,12 +274,14 @@ def device_waves(top_peak, low_peak):
     data["v(vdda)"] = np.full_like(time, 1.8)
     data["v(xdut.xpair.top)"] = ramp(time, [(1e-6, 1.8), (2e-6, top_peak), (3e-6, 1.8)])
     data["v(xdut.xpair.low)"] = ramp(time, [(1e-6, 0.0), (4e-6, low_peak), (5e-6, 0.0)])
+    data["v(xdut.xpair.unsaved)"] = ramp(time, [(7.2e-6, 0.0), (7.5e-6, -0.3), (8e-6, 0.0)])
     return data
 
 
 def test_device_voltage_known_answer(tmp_path):
     parts = netlist(tmp_path)
     data = device_waves(3.9, 0.0)
+    del data["v(xdut.xpair.unsaved)"]
     worst, where, counted = measure_top.device_voltage(data, parts, "xdut", "benlift", measure_top.MACRO_NETS)
     assert counted == 2
     assert where == "xdut.xpair.xmn"
