@@ -100,22 +100,35 @@ open, the fix is not built yet and the finding stands.
      - The row driver's shifter nodes are kicked to about -0.65 V at the ROW edges, so 3.97 V appears across a
        shifter PMOS and a junction next to the pixel array is forward-biased.
      - high
-     - Open. The shifter is unchanged, and the rows on every device's largest voltage (at most 3.6 V) and the
-       lowest node (not below -0.3 V) are not built.
-     - The top bench prints vdev_max_v over the 42 devices of the VBOOST-domain cells whose nodes it saves (3.97 V at
-       every corner).
+     - MLP1 and MLP2 are 0.3/0.6 um in place of 0.5/2 um, and cross-coupled NMOS keepers MKN1 and MKN2 hold each
+       shifter node at VSS until the other has fallen (doc/notes/rowdrv-shifter-kick.md). The top bench saves every
+       node of the macro's 479 devices (the doubler as extracted) and prints the largest voltage between two
+       terminals of any device and the lowest node, with the rows device_voltage (at most 3.6 V) and lowest_node
+       (not below -0.3 V) at every corner. Clock-gate stack nodes in clkgen and three nodes left floating by PD's
+       edge were found that way and mended (doc/notes/clkgen-stack-kick.md, doc/notes/pd-entry-tail.md). The largest
+       device voltage is 3.61 V at ff_hot, across the fine pair's cross-coupled NMOS (D11), so device_voltage is
+       pending there.
+     - The rowdrv bench (vdev_max_v 3.36 to 3.41 V, vnode_min_v -0.06 to -0.11 V); the top bench's rows
+       device_voltage and lowest_node at every corner and mismatch sample (README).
    * - D2
      - This table said that R6 was fixed with plate edges of 4 to 5 ns, but the plates switch in about 0.2 ns.
      - medium
-     - R6 now says what was built. The edge is not yet chosen for the VDDA grid, and the peak VDDA current and its
-       rate of change are not reported. Open.
-     - None yet.
+     - The pre-drivers turn the final stages on slowly, so the plates switch in about 1 ns: 1 nH of bond wire and
+       package then sees under 10 mA/ns, at most 10 mV on VDDA, half of the columns' 20 mV reset error
+       (doc/notes/plate-edge-slew.md). The top bench prints the peak VDDA current and its largest rate of change,
+       over the whole on-time and from READY until PD's edge, with the row vdda_slew (at most 10 mA/ns). The
+       power-down row (pd_current) holds with the new drivers. The layout is drawn with them.
+     - The top bench at every corner (README); the pd bench at ff_hot (7.12 nA, ``signoff sim
+       signoff/benlift.toml pd --corner ff_hot``).
    * - D3
      - READY rises to about 0.45 V while the supplies ramp with PD high, and dips to -0.1 V at its edge.
      - low
-     - Open in the circuit. The top bench prints ready_excursion_v (largest READY excursion from 0 V before its true
-       edge, supply ramp included) and the wake bench the same figure with the supplies already up.
-     - tests/test_measure_top.py (excursion of either sign); the top and wake benches.
+     - lgate holds READY low with a PD-gated NMOS, since PD rises with VDDA while the READY driver lags VDDL, and
+       13.5 fF on READY outweighs its driver's coupling to VDDL below threshold. The wake bench ramps its supplies
+       from zero with PD high, as the top bench does. Both print the largest READY excursion before the true edge,
+       with the rows ready_ramp and ready_ramp_wake (within 0.2 V of 0 V, far below VDDL / 2).
+     - tests/test_measure_top.py; the top bench (0.06 to 0.11 V) and the wake bench (0.04 to 0.06 V) at every
+       corner.
    * - D4
      - The ROW force pulse is 44.9 ns at ss_cold against a 30 to 45 ns window, and the comparator's delay is up to
        19.6 ns against 20 ns over mismatch.
@@ -142,9 +155,13 @@ open, the fix is not built yet and the finding stands.
      - The lower tap capacitors returned to DIVB, which floats once PD opens XMDIV, so discharging VBOOST dragged
        DIVB to about -0.6 V and the taps below VSS.
      - high
-     - The lower tap capacitors return to VSS. The top bench does not yet assert PD after its row, so the tail and
-       its figures are not built. Open for the bench.
-     - The spread bench (trips on the new return). No run asserts PD from regulation yet.
+     - The lower tap capacitors return to VSS. The top bench asserts PD 300 ns after its row and runs until VBOOST
+       is below 0.1 V; every regulation figure closes at that assertion, and the tail has the rows tail_discharge
+       (at most 5 us), tail_ready and tail_rowg (within 0.1 V of 0 V) and tail_lowest_node (not below -0.3 V). The
+       first tail runs found the bottom plates, the drivers' footer nodes and the comparator's hysteresis sink
+       floating below VSS; PD clamps XM17 and XM18 in each driver and XMHR in the comparator hold them
+       (doc/notes/pd-entry-tail.md).
+     - The top bench's tail rows at every corner and mismatch sample (README).
    * - D8
      - The comparator bench drove the old 1.65 pF taps, and the README said that READY rises 8 cycles after the
        first skip where the netlists take about 11.
