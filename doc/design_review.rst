@@ -181,11 +181,16 @@ open, the fix is not built yet and the finding stands.
      - At PD release the top plates are uncharged, and the first decisions after EN drive them to -0.43 to -0.60 V
        and the bottom plates to about -0.4 V.
      - high
-     - Open. No precharge device is built.
-     - None yet.
+     - No precharge device is built. With the plate edges of D2 (about 1 ns in place of 0.2 ns) the plates no
+       longer reach the -0.3 V row at wake-up: at tt the lowest top plate is -0.16 V and the lowest bottom plate
+       -0.09 V (run u-tt, the doubler as extracted), and the macro's lowest node is elsewhere at every corner. The
+       precharge stays open in signoff/pending.
+     - The top bench's row lowest_node at every corner and mismatch sample (README).
    * - D11
      - At ff_hot the fine top plate reaches 3.647 V in regulation, so 3.65 V sits from gate to bulk on the
        cross-coupled NMOS.
      - medium-high
-     - Open.
-     - None yet.
+     - Open. With the slower plate edges and the extracted doubler the largest device voltage at ff_hot is 3.609 V,
+       on the fine pair's cross-coupled NMOS; the row device_voltage is pending at ff_hot with that figure. The
+       reverse charge at ss_cold was not measured again.
+     - The top bench's row device_voltage (README).

@@ -3,7 +3,7 @@
 The top, avg and mismatch runs include `benches/macro_bench.spice`, which set `.option xtrtol=7` so that the bench
 controller's XSPICE devices would not cut trtol to 1 (see the note on the bench's time steps). A top run still took
 720 to 970 CPU seconds in CI. The truncation tolerance was then raised to 14 for both (`.option trtol=14
-xtrtol=14`); reltol stays 1e-4 with gear, because 1e-3 moved vmin by 4.4 mV and 3e-4 stalled in scratch runs of
+xtrtol=14`), and withdrawn again (below); reltol stays 1e-4 with gear, because 1e-3 moved vmin by 4.4 mV and 3e-4 stalled in scratch runs of
 the landed circuit.
 
 ## Comparison
@@ -26,3 +26,13 @@ on vmin and vmax, 5 ns on recover, one 50 ns clock cycle on wake).
 Every figure agrees within its tolerance, and the analysis time falls by 19 to 22%. The lowest node moves by up to
 18 mV: it sits on a floating inner node of a clock gate's stack, whose value after a kick depends on where the steps
 fall; that node is mended in the circuit (doc/notes/clkgen-stack-kick.md).
+
+## Withdrawn
+
+In the CI run of commit fc37be6 (`bash .ci/run` on a clean clone) the mismatch run ss_cold sample 3 of the top bench
+stopped on a timestep too small at 5.1885 us ("cause unrecorded"), as the comparator's PUMP output was rising in
+regulation, so ripple_low_mc and ripple_peak_mc had no figure there. The same run folder rerun by hand with ngspice
+finished with trtol and xtrtol 7 (462 s of analysis) and with 10 (407 s), and stopped at the same instant with 14 and
+maxord=2. The stall is one of step control, not a circuit event, and 14 leaves too little margin for it, so the
+bench is back on `.option xtrtol=7` (trtol's default of 7), the setting of every run before this change. The table
+above stands as a record of the comparison.
