@@ -53,9 +53,10 @@ adac [row_d] [row_src] row_dac
 .model row_dac dac_bridge(out_low=0 out_high={vdd} t_rise=1n t_fall=1n)
 rrowin row_src row 50
 
-* XSPICE devices would otherwise cut trtol to 1 for the whole circuit and double its timepoints. Both 7 and 14
-* stopped some runs on a timestep too small in CI, 10 none of them (doc/notes/bench-trtol.md)
-.option trtol=10 xtrtol=10
+* XSPICE devices would otherwise cut trtol to 1 for the whole circuit and double its timepoints; 14 in place of the
+* default 7 takes a fifth less CPU, with the figures within a millivolt or two. No setting tried (7, 10, 14) finishes
+* every run of CI: one to three stop on a timestep too small (doc/notes/bench-trtol.md)
+.option trtol=14 xtrtol=14
 
 * sparse solver for the large matrix of the macro and its row
 .option klu

@@ -3,7 +3,7 @@
 The top, avg and mismatch runs include `benches/macro_bench.spice`, which set `.option xtrtol=7` so that the bench
 controller's XSPICE devices would not cut trtol to 1 (see the note on the bench's time steps). A top run still took
 720 to 970 CPU seconds in CI. The truncation tolerance was then raised to 14 for both (`.option trtol=14
-xtrtol=14`), and withdrawn again (below); reltol stays 1e-4 with gear, because 1e-3 moved vmin by 4.4 mV and 3e-4 stalled in scratch runs of
+xtrtol=14`); reltol stays 1e-4 with gear, because 1e-3 moved vmin by 4.4 mV and 3e-4 stalled in scratch runs of
 the landed circuit.
 
 ## Comparison
@@ -27,12 +27,21 @@ Every figure agrees within its tolerance, and the analysis time falls by 19 to 2
 18 mV: it sits on a floating inner node of a clock gate's stack, whose value after a kick depends on where the steps
 fall; that node is mended in the circuit (doc/notes/clkgen-stack-kick.md).
 
-## Withdrawn
+## Stalls in CI
 
-In the CI run of commit fc37be6 (`bash .ci/run` on a clean clone) the mismatch run ss_cold sample 3 of the top bench
-stopped on a timestep too small at 5.1885 us ("cause unrecorded"), as the comparator's PUMP output was rising in
-regulation, so ripple_low_mc and ripple_peak_mc had no figure there. The same run folder rerun by hand with ngspice
-finished with trtol and xtrtol 7 (462 s of analysis) and with 10 (407 s), and stopped at the same instant with 14 and
-maxord=2. The stall is one of step control, not a circuit event, and 14 leaves too little margin for it, so the
-bench is back on `.option xtrtol=7` (trtol's default of 7), the setting of every run before this change. The table
-above stands as a record of the comparison.
+No setting tried lets every top run of CI finish. Each CI run below is `bash .ci/run` on a clean clone; the stalls
+are "timestep too small", at 1.25e-21 s.
+
+| Setting | CI run (commit) | Runs stopped |
+|---|---|---|
+| trtol 14, xtrtol 14 | fc37be6 | ss_cold sample 3 at 5.1885 us (cause unrecorded), while PUMP rises in regulation |
+| trtol 7 (default), xtrtol 7 | 4979d08 | ff_hot at 0.8085 us ("trouble with node vddl#branch", before EN), ss_cold at 6.2660 us and ss_cold sample 1 at 6.2397 us (cause unrecorded) |
+| trtol 10, xtrtol 10 | 1567e11 | ss_cold sample 2 at 5.0676 us (cause unrecorded) |
+
+The run folder of ss_cold sample 3 of the first of these, rerun by hand with ngspice, finished with trtol 7 and
+with 10 and stopped at the same instant with 14 and maxord=2. Which run stops moves with the setting, and so does the
+instant, so this is the fragility of step control that the issue names, not one circuit event: the ff_hot stop at
+0.81 us before EN is the one already seen at a crossing with the co-simulated sequencer, and the ss_cold stops come
+while the comparator's decision crosses the single threshold of the bridge into the sequencer. Its cause is not
+found. The benches stay on trtol 14, the setting with the comparison above and the fewest stops, and the two rows
+on the mismatch samples, which the stopped run leaves without a figure, are listed in `signoff/pending`.
