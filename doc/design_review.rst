@@ -174,8 +174,10 @@ open, the fix is not built yet and the finding stands.
      - critical (cost)
      - The top and avg benches co-simulate the sequencer's gate netlist with Icarus under d_cosim, with KLU, and the
        wake bench keeps the kit-cell transistors behind the header with the row seq_wake. All twelve mismatch runs
-       and the avg run now finish. In CI a top run takes 720 to 970 CPU seconds and the whole run 253 CPU minutes,
-       above the 6-minute and 150-minute targets, so the cost stays open.
+       and the avg run finished then. The plate edges of about 1 ns (D2) and trtol 14 cut a top run in CI to 293 to
+       469 CPU seconds and the whole run to 115.5 CPU minutes, under the 150-minute target; a top run at ss_cold
+       (436 s) and the avg run (603 s) are still over their 6 and 10 minutes, and one ss_cold mismatch run stops on
+       a timestep too small, as one to three runs do under every truncation tolerance tried (doc/notes/bench-trtol.md).
      - The CPU times and the CI CPU sum in the README.
    * - D10
      - At PD release the top plates are uncharged, and the first decisions after EN drive them to -0.43 to -0.60 V
