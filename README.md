@@ -122,7 +122,9 @@ to 469 s; the stopped run 328 s), and the avg run 603 s, with eight runs sharing
 of commit 72d40e1, on the schematic doubler, the same runs took 799, 927 and 747 s (samples 720 to 970 s) and the
 avg run 1,595 s. The whole `.ci/run` took 21.9 minutes (1,315 s) of wall time on this 8-core machine, with a CPU sum
 of 115.5 minutes (6,888 s user and 42 s system time of `.ci/run` and all its children, from `/usr/bin/time`),
-against 253 minutes before; on a 2-core machine that is about an hour of wall time. Against the targets: the CPU sum
+against 253 minutes before; on a 2-core machine that is about an hour of wall time. A second clean-clone run, of
+commit 2e5c02c (documents only changed), took 19.7 minutes of wall time and 103.9 CPU minutes (6,199 s user, 36 s
+system), so the sum moves by about a tenth with the machine's load. Against the targets: the CPU sum
 is under 150 minutes, with about 34 minutes left for the model's transistor runs and the faults still to come; a top
 run is under 6 minutes at tt and ff_hot but not at ss_cold (436 s, samples up to 469 s); the avg run is just over
 10 minutes. Two changes moved the cost: the plate edges of about 1 ns (a top run at tt alone took 321 s against
