@@ -111,7 +111,7 @@ C {lab_pin.sym} 1800 540 0 0 {name=l65 sig_type=std_logic lab=PD}
 C {lab_pin.sym} 1840 510 0 1 {name=l66 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 1840 570 0 1 {name=l67 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1840 540 0 1 {name=l68 sig_type=std_logic lab=VSS}
-T {pd clamp: holds the 8 pf plate at vss in power-down, about 250 ns} 1760 590 0 0 0.2 0.2 {}
+T {pd clamp: holds the 8 pf plate at vss in power-down; pulls a high plate down in a few hundred ns, by hand} 1760 590 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2200 540 0 0 {name=M18 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2180 540 0 0 {name=l69 sig_type=std_logic lab=PD}
 C {lab_pin.sym} 2220 510 0 1 {name=l70 sig_type=std_logic lab=nf}

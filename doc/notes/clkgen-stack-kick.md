@@ -34,5 +34,7 @@ with the doubler as extracted. The figure is the lowest node of the macro (vnode
 
 ## Results
 
-See the README: the lowest node of the macro at each corner is printed by the top bench as vnode_min_v, with the row
-lowest_node (not below -0.3 V).
+Attempt 4 (runs k-tt, k-ss_cold, k-ff_hot, the circuit of commit fc37be6) gave a lowest node of -0.201 V at tt,
+-0.264 V at ss_cold and -0.241 V at ff_hot, and none of them is in clkgen any more at tt (DIVB at PD's assertion
+there). The CI runs give the same figures at the three corners and -0.283 V at worst over the mismatch samples that
+finish (README). The top bench prints the figure as vnode_min_v, with the row lowest_node (not below -0.3 V).

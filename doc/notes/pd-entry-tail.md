@@ -15,7 +15,7 @@ the low bottom plates followed them down through the flying capacitors: bcb reac
 0.5 us after the assertion (run n1-tt, the schematic doubler, before the fix).
 
 Fix: a PD clamp on each driver's output, XM17 (0.5 um on the 8 pF plates, 1.5 um on the 24 pF plates), holds each
-bottom plate at VSS in power-down. It pulls a high plate down in about 250 ns, so the top plate over it falls gently
+bottom plate at VSS in power-down. By hand it pulls a high plate down in a few hundred nanoseconds (not measured), so the top plate over it falls gently
 and the output PMOS drains it into VBOOST, which the switch is discharging anyway. It is off whenever PD is low, so it
 adds only its drain junction to the plate in operation.
 
