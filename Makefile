@@ -70,10 +70,11 @@ top: deps all
 
 # trip spread of the divider and comparator, 30 mismatch samples a corner, outside CI
 SPREAD_CORNERS := tt ss_cold ff_hot
+SPREAD_JOBS := 3
 spread: netlists
 	@rm -rf build/spread
 	for corner in $(SPREAD_CORNERS); do \
-	  signoff sim signoff/benlift.toml spread --corner $$corner --samples 30 || exit 1; \
+	  signoff sim signoff/benlift.toml spread --corner $$corner --samples 30 -j $(SPREAD_JOBS) || exit 1; \
 	  mkdir -p build/spread/$$corner && cp -r build/signoff/benlift.sim.spread/spec/spread build/spread/$$corner/; \
 	done
 	$(PYTHON) doc/spread.py build/spread doc/regulation-spread.md $(SPREAD_CORNERS)
