@@ -72,8 +72,8 @@ two rows on the mismatch samples (ripple_low_mc, ripple_peak_mc) have no figure 
 whose cause is not found (doc/notes/bench-trtol.md), and both rows are listed in `signoff/pending`. The rows of the
 project's own are met except device_voltage at ff_hot (below). The wake-up stretch row (2 us at tt) is missed at
 2.51 us. `signoff/pending` lists what is not built: the model, the sequencer's logic bench and flow, the model's and
-the logic's planted faults, the top-plate precharge, the fine top plate at ff_hot, the crossings and the regulation
-spread on the circuit as it now is, the force pulse and the CPU targets that are not met.
+the logic's planted faults, the top-plate precharge, the fine top plate at ff_hot, the crossings on the circuit as
+it now is, the force pulse and the CPU targets that are not met.
 
 The largest device voltage at ff_hot, 3.609 V, is across the fine pair's cross-coupled NMOS (MNFB, extracted as
 X81): the fine top plate heads for twice VDDA and the output PMOS drains it with a time constant of about 14 ns, so
@@ -201,8 +201,8 @@ it. `python3 doc/plot_layout.py build/layout/doubler.gds doc/doubler_layout.png`
 Two make targets run outside CI and write their results into `doc/`: `make spread` runs the divider and comparator
 for 30 mismatch samples at each corner (doc/regulation-spread.md), and `make crossings` runs the block benches at the
 crossings of the specification's ranges (doc/crossings.md). The spread in doc/regulation-spread.md was made at
-commit 38267e9, before the lower tap capacitors were returned to VSS. On the divider as it is now the spread bench
-finds no rising trip in most samples, and `signoff/pending` holds that as an open item.
+commit bb171f6 from the schematics, with the lower tap capacitors returned to VSS and the spread bench started from
+0 V in power-down (doc/notes/spread-bench-taps.md).
 
 `bash .ci/run` is the whole check that CI runs: it builds everything, runs `make test`, runs `signoff run` on each
 configuration in `signoff/` and prints the open items. `signoff sim signoff/benlift.toml BENCH --corner tt
