@@ -2,9 +2,14 @@
 
 .subckt benlift_seq VDDLS VSS CLKL RSTNL LPUMPL ENL READYI
 
+* the logic holds its clock high once ready is set (clock = clk | ready), so the bridge sees it held high too;
+* the edges the logic ignored were still events that cut the analog step, and runs stopped on a timestep too small
+* in regulation with them (doc/notes/bench-cosim-clock-hold.md)
+bclk clkr VSS v = v(CLKL) + v(READYI)
+
 * inputs at one threshold, half of VDDL, because a bridge band reads unknown and the kit's flip-flops
 * take an unknown clock edge as a clock
-ain [CLKL RSTNL LPUMPL] [clock reset_n decision] seq_in
+ain [clkr RSTNL LPUMPL] [clock reset_n decision] seq_in
 .model seq_in adc_bridge(in_low={vddl/2} in_high={vddl/2})
 
 alogic [clock reset_n decision] [enable ready] seq_logic
