@@ -21,7 +21,8 @@ ss_cold for four widths.
 The reverse charge grows with the width because the wider PMOS conducts backwards for longer at each crossing, so
 the smallest width that leaves margin to 3.6 V was taken. The doubler bench at ss_cold (clkgen driving the pair,
 `signoff sim signoff/benlift.toml doubler --corner ss_cold`, the doubler as extracted) reads 24.5 fC of reverse
-charge per crossing and a 3.3655 V ceiling before the change (commit bd0ed75), and 37.6 fC and 3.3631 V after it.
+charge per crossing and a 3.3655 V ceiling before the change (commit bd0ed75), 37.6 fC and 3.3631 V after it
+(run d11-dbl-ss_cold), and 38.1 fC and 3.3619 V with the precharge added as well (run d10-dbl-ss_cold).
 
 The wider PMOS also loads the other top plate with more gate capacitance, and at wake-up the fine top plates then
 fell to -0.356 V at ff_hot (top bench, run d11-top-ff_hot), below the lowest-node row. The precharge of the top plates
