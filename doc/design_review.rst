@@ -183,16 +183,18 @@ open, the fix is not built yet and the finding stands.
      - At PD release the top plates are uncharged, and the first decisions after EN drive them to -0.43 to -0.60 V
        and the bottom plates to about -0.4 V.
      - high
-     - No precharge device is built. With the plate edges of D2 (about 1 ns in place of 0.2 ns) the plates no
-       longer reach the -0.3 V row at wake-up: at tt the lowest top plate is -0.16 V and the lowest bottom plate
-       -0.09 V (run u-tt, the doubler as extracted), and the macro's lowest node is elsewhere at every corner. The
-       precharge stays open in signoff/pending.
+     - A diode-connected HV NMOS from VDDA on each top plate (MPRFA, MPRFB 2 um, MPRCA, MPRCB 4 um) charges the
+       plates to about VDDA less a threshold before EN and is off above that. The top plates stay above 0.35 V from
+       PD release on and the bottom plates above -0.1 V at every corner (top bench at commit 37528cc, ``signoff sim
+       signoff/benlift.toml top --corner C --samples 0``, the doubler as extracted; doc/notes/doubler-precharge.md). The layout draws the four devices.
      - The top bench's row lowest_node at every corner and mismatch sample (README).
    * - D11
      - At ff_hot the fine top plate reaches 3.647 V in regulation, so 3.65 V sits from gate to bulk on the
        cross-coupled NMOS.
      - medium-high
-     - Open. With the slower plate edges and the extracted doubler the largest device voltage at ff_hot is 3.609 V,
-       on the fine pair's cross-coupled NMOS; the row device_voltage is pending at ff_hot with that figure. The
-       reverse charge at ss_cold was not measured again.
+     - The fine output PMOS MPFA, MPFB is 12 um in two fingers in place of 8 um, which drains the plate faster: the
+       largest device voltage at ff_hot falls from 3.609 V to 3.558 V (top bench at ff_hot at commit 37528cc, the doubler
+       as extracted). The reverse charge at ss_cold rises from 24.5 fC to 38.1 fC per crossing and the fine pair's
+       ceiling falls from 3.3655 V to 3.3619 V (doubler bench, ``signoff sim signoff/benlift.toml doubler --corner ss_cold`` at commits bd0ed75 and 37528cc;
+       doc/notes/doubler-plate-peak.md). The layout draws the wider devices.
      - The top bench's row device_voltage (README).

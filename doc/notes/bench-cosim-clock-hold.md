@@ -6,7 +6,7 @@ taken apart by hand, each a copy of its run folder rerun with one change (`ngspi
 `.spiceinit`):
 
 - the ss_cold mismatch sample 3 of the CI run of commit bd0ed75 (stopped at 5.1885 us)
-- the ss_cold top run of the doubler with the precharge (run d10-top-ss_cold, stopped at 5.1471 us)
+- the ss_cold top run at commit 37528cc, the doubler with the precharge (stopped at 5.1471 us)
 
 Both stop on the second comparator firing after READY, while PUMP rises through about 0.8 V, and in both the step
 falls to the minimum step and Newton fails there too (the printed step is that minimum over 8). Neither the bench's
@@ -22,6 +22,6 @@ they change every step from the start, so they show only that the stall depends 
 The wrapper now feeds the bridge with CLKL plus READYI. While READY is low that is CLKL itself, and once READY is set
 the bridge sees a clock held high, which is what the logic does with it anyway, so the sequencer's behaviour is
 unchanged. With that change both stalled runs finish: the copy of the ss_cold sample 3 run of commit bd0ed75 goes
-past 5.6 us, and the ss_cold top run of the doubler with the precharge gives every figure (run g-top-ss_cold, 390 s
-of analysis on a loaded machine). The cause inside ngspice (which device or event fails Newton at the minimum step)
+past 5.6 us, and the ss_cold top run at commit 0115741 gives every figure (`signoff sim signoff/benlift.toml top --corner
+ss_cold --samples 0`, 390 s of analysis on a loaded machine). The cause inside ngspice (which device or event fails Newton at the minimum step)
 was not found.

@@ -28,3 +28,7 @@ The wider PMOS also loads the other top plate with more gate capacitance, and at
 fell to -0.356 V at ff_hot (top bench, run d11-top-ff_hot), below the lowest-node row. The precharge of the top plates
 (doc/notes/doubler-precharge.md) removes that. With both changes the top bench reads a largest device voltage of
 3.463 V at tt and 3.558 V at ff_hot (runs d10-top-tt and d10-top-ff_hot, the doubler as extracted).
+
+The runs named here are `signoff sim signoff/benlift.toml BENCH --corner CORNER --samples 0 --out build/runs/NAME`.
+Those named d11 ran on the working tree with the wider PMOS alone, before the precharge, and those named d10 at
+commit 37528cc, which has both.

@@ -21,3 +21,7 @@ ff_hot compared three widths of the fine device, with the coarse one at twice th
 With the 2 and 4 um devices the top plates stay above 0.35 V from PD release on at every corner, and the bottom plates
 above -0.1 V (top bench, runs d10-top-tt, d10-top-ss_cold and d10-top-ff_hot, the doubler as extracted). VBOOST
 still starts near 0.2 V at EN, because with both plates of a pair at the same voltage the output PMOS stays off.
+
+The runs named here are `signoff sim signoff/benlift.toml BENCH --corner CORNER --samples 0 --out build/runs/NAME`.
+Those named d11 ran on the working tree with the wider PMOS alone, before the precharge, and those named d10 at
+commit 37528cc, which has both.
