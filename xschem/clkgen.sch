@@ -46,25 +46,20 @@ C {lab_pin.sym} 1740 60 0 0 {name=l19 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1740 80 0 0 {name=l20 sig_type=std_logic lab=ROW}
 C {lab_pin.sym} 1740 100 0 0 {name=l21 sig_type=std_logic lab=PD}
 C {lab_pin.sym} 1740 120 0 0 {name=l21b sig_type=std_logic lab=rowb}
-T {pd holds rowb low, so the pulse network is not recharged at each row in power-down} 1700 170 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2200 100 0 0 {name=R1 w=0.5e-6 l=228e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2200 70 0 1 {name=l22 sig_type=std_logic lab=rowb}
-C {lab_pin.sym} 2200 130 0 1 {name=l23 sig_type=std_logic lab=rx}
-T {rppd for a flat pulse over corners} 2140 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 300 320 0 0 {name=C1 model=cap_cmim w=14.3e-6 l=14.3e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 300 290 0 1 {name=l24 sig_type=std_logic lab=rx}
-C {lab_pin.sym} 300 350 0 1 {name=l25 sig_type=std_logic lab=VSS}
-T {0.3 pf, force pulse} 240 370 0 0 0.2 0.2 {}
-C {clkgen_dlyinv.sym} 680 320 0 0 {name=x6}
-C {lab_pin.sym} 600 260 0 0 {name=l26 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 600 280 0 0 {name=l27 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 600 300 0 0 {name=l28 sig_type=std_logic lab=rx}
-C {lab_pin.sym} 600 320 0 0 {name=l29 sig_type=std_logic lab=dly}
+T {pd holds rowb low, so nothing after it switches with row in power-down} 1700 170 0 0 0.2 0.2 {}
+C {clkgen_arm.sym} 2200 100 0 0 {name=x6}
+C {lab_pin.sym} 2120 40 0 0 {name=l22 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 2120 60 0 0 {name=l23 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2120 80 0 0 {name=l24 sig_type=std_logic lab=rowb}
+C {lab_pin.sym} 2120 100 0 0 {name=l25 sig_type=std_logic lab=PFA}
+C {lab_pin.sym} 2120 120 0 0 {name=l26 sig_type=std_logic lab=PFB}
+C {lab_pin.sym} 2120 140 0 0 {name=l29 sig_type=std_logic lab=armb}
+T {armed while row is low, disarmed by the first fine toggle after its rise} 2140 180 0 0 0.2 0.2 {}
 C {clkgen_nor2.sym} 1060 320 0 0 {name=x7}
 C {lab_pin.sym} 980 260 0 0 {name=l30 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 980 280 0 0 {name=l31 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 980 300 0 0 {name=l32 sig_type=std_logic lab=rowb}
-C {lab_pin.sym} 980 320 0 0 {name=l33 sig_type=std_logic lab=dly}
+C {lab_pin.sym} 980 320 0 0 {name=l33 sig_type=std_logic lab=armb}
 C {lab_pin.sym} 980 340 0 0 {name=l34 sig_type=std_logic lab=force}
 C {clkgen_oai21.sym} 1440 320 0 0 {name=x8}
 C {lab_pin.sym} 1360 260 0 0 {name=l35 sig_type=std_logic lab=VDDA}
