@@ -1,6 +1,7 @@
 benlift clkgen: start-up sequence, coarse release, row force, clock-path current
 
-* bench sources, 50 ohm and 1 ns edges; CLK crosses mid-swing rising at 20.5 + 50k ns, falling at 45.5 + 50k ns
+* bench sources, 50 ohm and 1 ns edges
+* CLK crosses mid-swing rising at 20.5 + 50k ns and falling at 45.5 + 50k ns
 vdda vdda 0 {vdd}
 vclk clk_src 0 pulse(0 {vdd} 20n 1n 1n 24n 50n)
 rclk clk_src clk 50
@@ -11,9 +12,9 @@ ren en_src en 50
 vpump pump_src 0 pwl(0 {vdd} 702n {vdd} 703n 0 760n 0 761n {vdd} 1000n {vdd} 1001n 0 2080n 0 2081n {vdd} 2100n {vdd} 2101n 0)
 rpump pump_src pump 50
 
-* four rows, PUMP low unless stated, each rising at another phase of the clock
-* a: mid low phase, the full 500 ns; b: 1 ns after a falling edge; c: 0.5 ns before a rising edge;
-* d: at the falling edge that samples a PUMP pulse, so the fired decision's toggle comes after the row edge
+* four rows at different phases of the clock, PUMP low but for row d's own pulse
+* a mid low phase for the whole 500 ns, b 1 ns after a falling edge, c 0.5 ns before a rising edge, and d at the
+* falling edge that samples a PUMP pulse, so that the toggle of PUMP's decision follows the row edge
 vrow row_src 0 pwl(0 0 1203n 0 1204n {vdd} 1703n {vdd} 1704n 0
 + 1746n 0 1747n {vdd} 1846n {vdd} 1847n 0
 + 1919.5n 0 1920.5n {vdd} 2019.5n {vdd} 2020.5n 0

@@ -133,10 +133,15 @@ open, the fix is not built yet and the finding stands.
      - The ROW force pulse is 44.9 ns at ss_cold against a 30 to 45 ns window, and the comparator's delay is up to
        19.6 ns against 20 ns over mismatch.
      - medium
-     - Not changed. At the crossings (``make crossings``) the force pulse reaches 46.5 ns at ss, 1.71 V and 85 C
-       and 29.3 ns at ff, 1.89 V and -20 C, outside its window, and the comparator delay 19.2 ns at ss, 1.89 V and -20 C. Open.
-     - The clkgen and comp benches at the crossings (doc/crossings.md), at tt (36.96 ns) and at ss_cold (comp,
-       18.6 ns on the 13.2 pF taps).
+     - The force has no duration of its own. clkgen_arm holds the fine phase PFA from the ROW edge on and is
+       disarmed by the first fine toggle after it, so ROW forces decisions until exactly one has fired, at every
+       corner and phase of ROW (doc/notes/clkgen-force-clocked.md). The rppd, the 0.3 pF MIM and the delay inverter
+       are gone. The comparator part is not changed: its delay reaches 19.2 ns at ss, 1.89 V and -20 C at the
+       crossings (``make crossings``), and stays open.
+     - The clkgen bench (one fired decision for each of four rows at different clock phases, ROW to the first plate
+       edge 18.6 to 28.9 ns) at tt, ss_cold and ff_hot (``signoff sim signoff/benlift.toml clkgen``) and at the six
+       crossings (``signoff sim crossings/crossings.toml clkgen``), schematic. The comp bench at the crossings
+       (doc/crossings.md) and at ss_cold (18.6 ns on the 13.2 pF taps).
    * - D5
      - Ten devices lie outside the MOS models' range (W over 10 um a finger, one L of 12 um).
      - medium
@@ -148,9 +153,10 @@ open, the fix is not built yet and the finding stands.
      - The pd bench took its current where no ROW edge falls, while clkgen's ROW pulse network was recharged from
        VDDA at every ROW fall whatever PD was (56.4 nA over a whole row period at ff_hot).
      - high
-     - The inverter on ROW is a NOR with PD, so PD holds the network discharged. The pd bench integrates over one
-       whole row period with ROW running.
-     - The pd bench at ff_hot (pd_current), 7.06 nA by ``signoff sim signoff/benlift.toml pd --corner ff_hot``.
+     - The inverter on ROW is a NOR with PD, so in power-down nothing after it switches with ROW (the pulse
+       network itself is gone since D4). The pd bench integrates over one whole row period with ROW running.
+     - The pd bench at ff_hot (pd_current), 8.08 nA by ``signoff sim signoff/benlift.toml pd --corner ff_hot``
+       with clkgen_arm (schematic).
    * - D7
      - The lower tap capacitors returned to DIVB, which floats once PD opens XMDIV, so discharging VBOOST dragged
        DIVB to about -0.6 V and the taps below VSS.

@@ -73,7 +73,7 @@ whose cause is not found (doc/notes/bench-trtol.md), and both rows are listed in
 project's own are met except device_voltage at ff_hot (below). The wake-up stretch row (2 us at tt) is missed at
 2.51 us. `signoff/pending` lists what is not built: the model, the sequencer's logic bench and flow, the model's and
 the logic's planted faults, the top-plate precharge, the fine top plate at ff_hot, the crossings and the regulation
-spread on the circuit as it now is, the force pulse and the CPU targets that are not met.
+spread on the circuit as it now is, and the CPU targets that are not met.
 
 The largest device voltage at ff_hot, 3.609 V, is across the fine pair's cross-coupled NMOS (MNFB, extracted as
 X81): the fine top plate heads for twice VDDA and the output PMOS drains it with a time constant of about 14 ns, so
