@@ -135,9 +135,9 @@ open, the fix is not built yet and the finding stands.
      - medium
      - The force has no duration of its own. clkgen_arm holds the fine phase PFA from the ROW edge on and is
        disarmed by the first fine toggle after it, so ROW forces decisions until exactly one has fired, at every
-       corner and phase of ROW (doc/notes/clkgen-force-clocked.md). The rppd, the 0.3 pF MIM and the delay inverter
-       are gone. The comparator part is not changed: its delay reaches 19.2 ns at ss, 1.89 V and -20 C at the
-       crossings (``make crossings``), and stays open.
+       corner and phase of ROW (note ROW force counted by the fine phase). The rppd, the 0.3 pF MIM and the delay
+       inverter are gone. The comparator part is not changed. Its delay reaches 19.2 ns at ss, 1.89 V and -20 C at
+       the crossings (``make crossings``), and stays open.
      - The clkgen bench (one fired decision for each of four rows at different clock phases, ROW to the first plate
        edge 18.6 to 28.9 ns) at tt, ss_cold and ff_hot (``signoff sim signoff/benlift.toml clkgen``) and at the six
        crossings (``signoff sim crossings/crossings.toml clkgen``), schematic. The comp bench at the crossings

@@ -16,9 +16,9 @@ decision is forced at the next sampling edge.
 The force pulse was timed by an rppd resistor charging a 0.3 pF MIM capacitor into a long-channel inverter (note Row
 force pulse out of its window at the corners). Its width moved with the resistor, the capacitor and the inverter's
 threshold, and even inside its 30 to 45 ns window it fired one or two decisions, because the decision latches sample
-PUMP at both clock edges, 25 ns apart, and how many edges a pulse covers depends on where ROW falls in the clock
-phase. At the
-crossings (make crossings) the pulse was 46.5 ns at ss, 1.71 V and 85 C and 29.3 ns at ff, 1.89 V and -20 C.
+PUMP at both clock edges, 25 ns apart, and how many edges a pulse covers depends on where the ROW edge lies in the
+clock phase. At the crossings (make crossings) the pulse was 46.5 ns at ss, 1.71 V and 85 C and 29.3 ns at ff,
+1.89 V and -20 C.
 
 ## Cell
 
@@ -50,7 +50,7 @@ The clkgen bench drives four rows with PUMP low, each rising at another phase of
 
 The fired decisions are the fine toggles while ROW is high, counted as the total swing of PFA over VDDA (1.020 to
 1.052 in every run). All runs are `signoff sim CONFIG clkgen --corner C --samples 0 -j 1`, schematic, with CONFIG
-signoff/benlift.toml for the first three rows and crossings/crossings.toml for the crossings.
+signoff/benlift.toml at tt, ss_cold and ff_hot and crossings/crossings.toml at the crossings.
 
 | Corner | Run | Fired decisions, rows a, b, c, d | ROW to first plate edge, a, b, c, d (ns) | Clock to plate (ns) | Clock path (uA) | Power-down (nA) |
 |---|---|---|---|---|---|---|
@@ -66,7 +66,7 @@ signoff/benlift.toml for the first three rows and crossings/crossings.toml for t
 
 The longest delay from ROW to the first plate edge is one sampling phase plus the force path and the clock to plate
 delay, 27.3 to 28.9 ns (row c). The timed pulse started the same way, so the first forced plate edge comes no later
-than before. What is gone is the second forced decision of a ROW that fell early in a phase. The clock-path current,
+than before. What is gone is the second forced decision when the ROW edge came early in a phase. The clock-path current,
 the coarse release and LPUMP are as before (1.80 uA, 722.2 ns and 1021.8 ns at tt).
 
 Scratch sweeps on a deck with the bench's sources (plain ngspice with the corner headers of the runs above, not kept)
