@@ -82,8 +82,8 @@ The pd bench at ff_hot (run pd-ff_hot, `signoff sim signoff/benlift.toml pd --co
 schematic) reads 8.08 nA against the 50 nA limit, ROW running with PD high.
 
 The top bench at tt (`signoff sim signoff/benlift.toml top --corner tt --samples 0 -j 1`, the doubler as
-extracted) was run on this circuit (run top-tt) and on commit bd0ed75, the circuit before the change (run top-tt of a
-clean worktree of that commit):
+extracted) was run on this circuit (run top-tt) and on commit bd0ed75, the circuit before the change (run
+base-top-tt, from a clean checkout of that commit):
 
 | Figure | bd0ed75 | clkgen_arm |
 |---|---|---|
