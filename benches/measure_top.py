@@ -15,6 +15,8 @@ NAMES = {
 }
 EMPTY = 0.1
 PD_EDGE_MARGIN = 2e-9
+# span of the VDDA current's rate of change, short against the 1 ns plate edges
+SLEW_SPAN = 100e-12
 
 
 MACRO_NETS = ["vdda", "vddl", "0", "vref", "clk", "pd", "row", "rowg", "ready", "vboost"]
@@ -144,6 +146,14 @@ def mean_between(time, signal, start, stop):
     return float(np.sum((values[1:] + values[:-1]) / 2 * np.diff(points)) / (stop - start))
 
 
+def slew(time, signal):
+    """Largest rate of change over SLEW_SPAN, so that a step of a fraction of a picosecond adds no noise."""
+    grid = np.arange(time[0], time[-1], SLEW_SPAN)
+    if len(grid) < 2:
+        raise MeasureError("the window for the VDDA current's rate of change is shorter than its span")
+    return float(np.max(np.abs(np.diff(np.interp(grid, time, signal))))) / SLEW_SPAN
+
+
 def measure(data):
     time = vector(data, "time")
     vboost, ready, pump = (vector(data, NAMES[key]) for key in ("vboost", "ready", "pump"))
@@ -234,12 +244,12 @@ def measure(data):
     # supply current drawn from VDDA while the macro is on
     on_time, supply = window(time, -vector(data, "i(vdda)"), t_release, t_entry)
     figures["vdda_peak_ma"] = float(supply.max()) * 1e3
-    figures["vdda_slew_ma_ns"] = float(np.max(np.abs(np.diff(supply) / np.diff(on_time)))) * 1e-6
+    figures["vdda_slew_ma_ns"] = slew(on_time, supply) * 1e-6
     # the same from READY until PD's edge, while the columns reset from the VDDA that the pump shares; the bench's PD
     # edge takes 1 ns, and its charge into the headers' gates is no pump current
     on_time, supply = window(time, -vector(data, "i(vdda)"), t_ready, t_entry - PD_EDGE_MARGIN)
     figures["vdda_peak_ready_ma"] = float(supply.max()) * 1e3
-    figures["vdda_slew_ready_ma_ns"] = float(np.max(np.abs(np.diff(supply) / np.diff(on_time)))) * 1e-6
+    figures["vdda_slew_ready_ma_ns"] = slew(on_time, supply) * 1e-6
 
     # power-down entry
     empty = [t for t in crossings(time, vboost, EMPTY, EMPTY, rising=False) if t > t_entry]

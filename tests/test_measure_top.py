@@ -305,3 +305,14 @@ def test_unclosed_subcircuit_fails(tmp_path):
     path.write_text(".subckt pair VDDA VSS VBOOST\nXMN a b c d sg13_hv_nmos\n")
     with pytest.raises(measure_top.MeasureError, match="no .ends"):
         measure_top.subcircuits([path])
+
+
+def test_slew_ignores_a_sub_picosecond_step():
+    time = np.array([0.0, 1e-9, 1e-9 + 0.5e-12, 2e-9, 3e-9])
+    current = np.array([0.0, 1e-3, 1e-3 + 2e-6, 2e-3, 2e-3])
+    assert measure_top.slew(time, current) * 1e-6 == pytest.approx(1.0, abs=0.03)
+
+
+def test_slew_of_a_window_shorter_than_its_span_fails():
+    with pytest.raises(measure_top.MeasureError):
+        measure_top.slew(np.array([0.0, 50e-12]), np.array([0.0, 1e-3]))
