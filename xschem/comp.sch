@@ -51,7 +51,7 @@ T {mirror 1:1, long for matching} 2170 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 200 0 0 {name=RB1 w=0.5e-6 l=38.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 170 0 0 {name=l33 sig_type=std_logic lab=nr}
 C {lab_pin.sym} 0 230 0 0 {name=l34 sig_type=std_logic lab=r1}
-T {20 divider units, low tc} 30 190 0 0 0.2 0.2 {}
+T {16 divider units, low tc: 1.25x current for the delay} 30 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 420 200 0 0 {name=RB2 w=0.5e-6 l=38.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 420 170 0 0 {name=l35 sig_type=std_logic lab=r1}
 C {lab_pin.sym} 420 230 0 0 {name=l36 sig_type=std_logic lab=r2}
@@ -96,19 +96,7 @@ C {lab_pin.sym} 840 570 0 0 {name=l61 sig_type=std_logic lab=r14}
 C {lab_pin.sym} 840 630 0 0 {name=l62 sig_type=std_logic lab=r15}
 C {sg13g2_pr/rppd.sym} 1260 600 0 0 {name=RB16 w=0.5e-6 l=38.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1260 570 0 0 {name=l63 sig_type=std_logic lab=r15}
-C {lab_pin.sym} 1260 630 0 0 {name=l64 sig_type=std_logic lab=r16}
-C {sg13g2_pr/rppd.sym} 1680 600 0 0 {name=RB17 w=0.5e-6 l=38.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1680 570 0 0 {name=l65 sig_type=std_logic lab=r16}
-C {lab_pin.sym} 1680 630 0 0 {name=l66 sig_type=std_logic lab=r17}
-C {sg13g2_pr/rppd.sym} 2100 600 0 0 {name=RB18 w=0.5e-6 l=38.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2100 570 0 0 {name=l67 sig_type=std_logic lab=r17}
-C {lab_pin.sym} 2100 630 0 0 {name=l68 sig_type=std_logic lab=r18}
-C {sg13g2_pr/rppd.sym} 0 800 0 0 {name=RB19 w=0.5e-6 l=38.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 770 0 0 {name=l69 sig_type=std_logic lab=r18}
-C {lab_pin.sym} 0 830 0 0 {name=l70 sig_type=std_logic lab=r19}
-C {sg13g2_pr/rppd.sym} 420 800 0 0 {name=RB20 w=0.5e-6 l=38.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 420 770 0 0 {name=l71 sig_type=std_logic lab=r19}
-C {lab_pin.sym} 420 830 0 0 {name=l72 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1260 630 0 0 {name=l64 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 840 800 0 0 {name=MPB l=0.4u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 800 0 0 {name=l73 sig_type=std_logic lab=pdb}
 C {lab_pin.sym} 860 770 0 1 {name=l74 sig_type=std_logic lab=VDDA}
