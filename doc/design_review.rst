@@ -136,12 +136,14 @@ open, the fix is not built yet and the finding stands.
      - The force has no duration of its own. clkgen_arm holds the fine phase PFA from the ROW edge on and is
        disarmed by the first fine toggle after it, so ROW forces decisions until exactly one has fired, at every
        corner and phase of ROW (note ROW force counted by the fine phase). The rppd, the 0.3 pF MIM and the delay
-       inverter are gone. The comparator part is not changed. Its delay reaches 19.2 ns at ss, 1.89 V and -20 C at
-       the crossings (``make crossings``), and stays open.
+       inverter are gone. The comparator's delay reached 16.2 to 22.3 ns over ten mismatch samples at ss, 1.89 V and
+       -20 C; its bias string is now 16 rppd units in place of 20, so every bias current is 1.25 times larger, and
+       the same samples give 14.1 to 18.0 ns (doc/notes/comp-delay-crossing.md).
      - The clkgen bench (one fired decision for each of four rows at different clock phases, ROW to the first plate
        edge 18.6 to 28.9 ns) at tt, ss_cold and ff_hot (``signoff sim signoff/benlift.toml clkgen``) and at the six
        crossings (``signoff sim crossings/crossings.toml clkgen``), schematic. The comp bench at the crossings
-       (doc/crossings.md) and at ss_cold (18.6 ns on the 13.2 pF taps).
+       (doc/crossings.md) and over ten mismatch samples at ss, 1.89 V and -20 C (``signoff sim
+       crossings/crossings.toml comp --corner ss_hivdd_cold --samples 10``), schematic.
    * - D5
      - Ten devices lie outside the MOS models' range (W over 10 um a finger, one L of 12 um).
      - medium
