@@ -8,8 +8,8 @@ set devices {
     drvf.M2   p   5    0.4   1   pg    ngb     VDDA    VDDA
     drvf.M3   n   0.3  0.45  1   pg    IN      pgx     VSS
     drvf.M4   n   0.3  0.45  1   pgx   ngb     VSS     VSS
-    drvf.M5   p   0.6  0.4   1   ngx   IN      VDDA    VDDA
-    drvf.M6   p   0.6  0.4   1   ng    pgb     ngx     VDDA
+    drvf.M5   p   0.75 0.4   1   ngx   IN      VDDA    VDDA
+    drvf.M6   p   0.75 0.4   1   ng    pgb     ngx     VDDA
     drvf.M7   n   2    0.45  1   ng    IN      VSS     VSS
     drvf.M8   n   2    0.45  1   ng    pgb     VSS     VSS
     drvf.M9   p   2    0.4   1   ngb   ng      VDDA    VDDA
@@ -44,8 +44,8 @@ set devices {
 
     core.MNFA  n  4    0.6   1   tfa     tfb     VDDA    VSS
     core.MNFB  n  4    0.6   1   tfb     tfa     VDDA    VSS
-    core.MPFA  p  12   0.5   2   VBOOST  tfb     tfa     wfa
-    core.MPFB  p  12   0.5   2   VBOOST  tfa     tfb     wfb
+    core.MPFA  p  21   0.5   3   VBOOST  tfb     tfa     wfa
+    core.MPFB  p  21   0.5   3   VBOOST  tfa     tfb     wfb
     core.MWFA1 p  1    0.5   1   wfa     VBOOST  tfa     wfa
     core.MWFA2 p  1    0.5   1   wfa     tfa     VBOOST  wfa
     core.MWFB1 p  1    0.5   1   wfb     VBOOST  tfb     wfb

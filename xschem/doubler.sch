@@ -70,12 +70,12 @@ C {lab_pin.sym} 1080 290 0 1 {name=l38 sig_type=std_logic lab=tfa}
 C {lab_pin.sym} 1080 350 0 1 {name=l39 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 1080 320 0 1 {name=l40 sig_type=std_logic lab=VSS}
 T {refill in 25 ns at ss body effect, l 0.6: 2 vdda} 1000 370 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1440 320 0 0 {name=MPFA l=0.5u w=12u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1440 320 0 0 {name=MPFA l=0.5u w=21u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 320 0 0 {name=l41 sig_type=std_logic lab=tfb}
 C {lab_pin.sym} 1460 290 0 1 {name=l42 sig_type=std_logic lab=tfa}
 C {lab_pin.sym} 1460 350 0 1 {name=l43 sig_type=std_logic lab=VBOOST}
 C {lab_pin.sym} 1460 320 0 1 {name=l44 sig_type=std_logic lab=wfa}
-T {tau 7 ns keeps the plate peak under 3.6 v at ff, l 0.5: 2 vdda} 1380 370 0 0 0.2 0.2 {}
+T {drains the plate under 3.6 v at 1.89 v ss and ff, l 0.5: 2 vdda} 1380 370 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1820 320 0 0 {name=MWFA1 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1800 320 0 0 {name=l45 sig_type=std_logic lab=VBOOST}
 C {lab_pin.sym} 1840 290 0 1 {name=l46 sig_type=std_logic lab=tfa}
@@ -94,12 +94,12 @@ C {lab_pin.sym} 320 510 0 1 {name=l54 sig_type=std_logic lab=tfb}
 C {lab_pin.sym} 320 570 0 1 {name=l55 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 320 540 0 1 {name=l56 sig_type=std_logic lab=VSS}
 T {refill in 25 ns at ss body effect, l 0.6: 2 vdda} 240 590 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 680 540 0 0 {name=MPFB l=0.5u w=12u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 680 540 0 0 {name=MPFB l=0.5u w=21u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 660 540 0 0 {name=l57 sig_type=std_logic lab=tfa}
 C {lab_pin.sym} 700 510 0 1 {name=l58 sig_type=std_logic lab=tfb}
 C {lab_pin.sym} 700 570 0 1 {name=l59 sig_type=std_logic lab=VBOOST}
 C {lab_pin.sym} 700 540 0 1 {name=l60 sig_type=std_logic lab=wfb}
-T {tau 7 ns keeps the plate peak under 3.6 v at ff, l 0.5: 2 vdda} 620 590 0 0 0.2 0.2 {}
+T {drains the plate under 3.6 v at 1.89 v ss and ff, l 0.5: 2 vdda} 620 590 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1060 540 0 0 {name=MWFB1 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1040 540 0 0 {name=l61 sig_type=std_logic lab=VBOOST}
 C {lab_pin.sym} 1080 510 0 1 {name=l62 sig_type=std_logic lab=tfb}
