@@ -200,9 +200,9 @@ open, the fix is not built yet and the finding stands.
      - At ff_hot the fine top plate reaches 3.647 V in regulation, so 3.65 V sits from gate to bulk on the
        cross-coupled NMOS.
      - medium-high
-     - The fine output PMOS MPFA, MPFB is 12 um in two fingers in place of 8 um, which drains the plate faster: the
-       largest device voltage at ff_hot falls from 3.609 V to 3.558 V (top bench at ff_hot at commit 37528cc, the doubler
-       as extracted). The reverse charge at ss_cold rises from 24.5 fC to 38.1 fC per crossing and the fine pair's
-       ceiling falls from 3.3655 V to 3.3619 V (doubler bench, ``signoff sim signoff/benlift.toml doubler --corner ss_cold`` at commits bd0ed75 and 37528cc;
-       doc/notes/doubler-plate-peak.md). The layout draws the wider devices.
+     - The fine output PMOS MPFA, MPFB is 21 um in three fingers in place of 8 um, and the fine drivers' slow
+       pull-up of the final NMOS gate (M5, M6) is 0.75 um in place of 0.6 um. The wider PMOS alone left 3.615 V at
+       ss, 1.89 V and -20 C, because as extracted the falling plate trailed the rising one by 0.6 ns, so the output
+       PMOS stayed off while its plate rose. With both changes the top bench reads 3.506 V there and 3.495 V at
+       ff_hot (doc/notes/doubler-plate-peak.md). The layout draws both.
      - The top bench's row device_voltage (README).
