@@ -52,7 +52,8 @@ fall leads, so M5 and M6 are now 0.75 um, and MPFA and MPFB stay at 21 um in thr
 top bench now reads 3.506 V at ss, 1.89 V, -20 C (the crossing run above), 3.495 V at ff_hot and 3.375 V at ss_cold
 (runs e22-top-ff_hot and e22-top-ss_cold). The doubler bench at ss_cold (clkgen driving the pair) read 24.5 fC of
 reverse charge per crossing and a 3.3655 V ceiling before any change (commit bd0ed75) and 58.1 fC and 3.3557 V with
-21 um and the 0.6 um pull-up.
+21 um and the 0.6 um pull-up, and 143 fC and 3.3583 V with the 0.75 um pull-up as well (run e22-dbl-ss_cold):
+the reverse charge counted at every crossing grows, but the ceiling, which is what the wake-up rests on, does not fall.
 
 The wider PMOS also loads the other top plate with more gate capacitance, and at wake-up the fine top plates fell to
 -0.356 V at ff_hot (top bench, run d11-top-ff_hot), below the lowest-node row. The precharge of the top plates
