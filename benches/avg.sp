@@ -13,6 +13,6 @@ meas tran q_vdda integ i(vdda) from=$&t_row to=$&t_end
 meas tran q_vddl integ i(vddl) from=$&t_row to=$&t_end
 let i_ua = -(q_vdda + q_vddl) / 12.8u * 1e6
 print i_ua
-rusage time
+rusage all
 .endc
 .end

@@ -61,6 +61,12 @@ rrowin row_src row 50
 * sparse solver for the large matrix of the macro and its row
 .option klu
 
+* XSPICE limits how far a code model's analog input may move in one Newton iteration (0.1 V, or a quarter of its
+* value) and counts every clipped input as unconverged. The bridges here only sense their nodes, so the limit adds
+* iterations and nothing else, and with it runs stopped on a timestep too small as a bridge input rose
+* (doc/notes/bench-cpu.md). 100 takes it out of play
+.option convstep=100 convabsstep=100
+
 * integration nodes start discharged
 .ic v(xrow.n1)=0 v(xrow.n2)=0 v(xrow.n3)=0 v(xrow.n4)=0 v(xrow.n5)=0 v(xrow.n6)=0 v(xrow.n7)=0 v(xrow.n8)=0
 + v(xrow.n9)=0 v(xrow.n10)=0 v(xrow.n11)=0 v(xrow.n12)=0 v(xrow.n13)=0 v(xrow.n14)=0 v(xrow.n15)=0 v(xrow.n16)=0

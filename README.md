@@ -130,7 +130,8 @@ run is under 6 minutes at tt and ff_hot but not at ss_cold (436 s, samples up to
 10 minutes. Two changes moved the cost: the plate edges of about 1 ns (a top run at tt alone took 321 s against
 about 460 s for the landed circuit, scratch runs on the schematic doubler) and trtol 14 in place of 7 (19 to 22%,
 doc/notes/bench-trtol.md). The extracted doubler's wiring adds to every run; its share was not separated from the
-machine's load in these runs.
+machine's load in these runs. Where the time of a top run goes, and the settings tried against it, are in
+doc/notes/bench-cpu.md.
 
 ![Top bench at tt](doc/top_tt.png)
 
