@@ -191,7 +191,7 @@ open, the fix is not built yet and the finding stands.
      - At PD release the top plates are uncharged, and the first decisions after EN drive them to -0.43 to -0.60 V
        and the bottom plates to about -0.4 V.
      - high
-     - A diode-connected HV NMOS from VDDA on each top plate (MPRFA, MPRFB 2 um, MPRCA, MPRCB 4 um) charges the
+     - An HV NMOS from VDDA on each top plate, gated by PDB (MPRFA, MPRFB 2 um, MPRCA, MPRCB 4 um), charges the
        plates to about VDDA less a threshold before EN and is off above that. The top plates stay above 0.35 V from
        PD release on and the bottom plates above -0.1 V at every corner (top bench at commit 37528cc, ``signoff sim
        signoff/benlift.toml top --corner C --samples 0``, the doubler as extracted; doc/notes/doubler-precharge.md). The layout draws the four devices.

@@ -58,10 +58,10 @@ set devices {
     core.MWCA2 p  1    0.5   1   wca     tca     VBOOST  wca
     core.MWCB1 p  1    0.5   1   wcb     VBOOST  tcb     wcb
     core.MWCB2 p  1    0.5   1   wcb     tcb     VBOOST  wcb
-    core.MPRFA n  2    0.45  1   VDDA    VDDA    tfa     VSS
-    core.MPRFB n  2    0.45  1   VDDA    VDDA    tfb     VSS
-    core.MPRCA n  4    0.45  1   VDDA    VDDA    tca     VSS
-    core.MPRCB n  4    0.45  1   VDDA    VDDA    tcb     VSS
+    core.MPRFA n  2    0.45  1   VDDA    PDB     tfa     VSS
+    core.MPRFB n  2    0.45  1   VDDA    PDB     tfb     VSS
+    core.MPRCA n  4    0.45  1   VDDA    PDB     tca     VSS
+    core.MPRCB n  4    0.45  1   VDDA    PDB     tcb     VSS
 }
 
 # flying capacitors: side of one cap_cmim unit and units a side
@@ -96,7 +96,7 @@ set tracks(drvf,gate) {{IN 0.6} {ngb 0.6} {pgb 0.6} {ng 0.6} {pg 0.6}}
 set tracks(drvc,sd) $tracks(drvf,sd)
 set tracks(drvc,gate) $tracks(drvf,gate)
 set tracks(core,sd) {{VBOOST 4} {tfa 2} {tfb 2} {tca 2} {tcb 2} {wca 0.6} {wfa 0.6} {wfb 0.6} {wcb 0.6}}
-set tracks(core,gate) {{tfa 0.6} {tfb 0.6} {tca 0.6} {tcb 0.6} {VBOOST 0.6} {VDDA 0.6}}
+set tracks(core,gate) {{tfa 0.6} {tfb 0.6} {tca 0.6} {tcb 0.6} {VBOOST 0.6}}
 
 # instances: block, cell, ports of the cell on nets of the doubler, mirrored
 set blocks {

@@ -169,25 +169,25 @@ C {lab_pin.sym} 700 1010 0 1 {name=l103 sig_type=std_logic lab=wcb}
 C {lab_pin.sym} 700 980 0 1 {name=l104 sig_type=std_logic lab=wcb}
 T {well to vboost, small} 620 1030 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1060 980 0 0 {name=MPRFA l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1040 980 0 0 {name=l200 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 1040 980 0 0 {name=l200 sig_type=std_logic lab=pdb}
 C {lab_pin.sym} 1080 950 0 1 {name=l201 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 1080 1010 0 1 {name=l202 sig_type=std_logic lab=tfa}
 C {lab_pin.sym} 1080 980 0 1 {name=l203 sig_type=std_logic lab=VSS}
-T {precharge to vdda - vt before en, off in regulation} 1000 1030 0 0 0.2 0.2 {}
+T {precharge to vdda - vt from pd release; gate on pdb, so no path to vboost in pd} 1000 1030 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1440 980 0 0 {name=MPRFB l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1420 980 0 0 {name=l204 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 1420 980 0 0 {name=l204 sig_type=std_logic lab=pdb}
 C {lab_pin.sym} 1460 950 0 1 {name=l205 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 1460 1010 0 1 {name=l206 sig_type=std_logic lab=tfb}
 C {lab_pin.sym} 1460 980 0 1 {name=l207 sig_type=std_logic lab=VSS}
-T {precharge to vdda - vt before en, off in regulation} 1380 1030 0 0 0.2 0.2 {}
+T {precharge to vdda - vt from pd release; gate on pdb, so no path to vboost in pd} 1380 1030 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1820 980 0 0 {name=MPRCA l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1800 980 0 0 {name=l208 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 1800 980 0 0 {name=l208 sig_type=std_logic lab=pdb}
 C {lab_pin.sym} 1840 950 0 1 {name=l209 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 1840 1010 0 1 {name=l210 sig_type=std_logic lab=tca}
 C {lab_pin.sym} 1840 980 0 1 {name=l211 sig_type=std_logic lab=VSS}
 T {precharge, coarse plate has 3x the cap} 1760 1030 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2200 980 0 0 {name=MPRCB l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2180 980 0 0 {name=l212 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 2180 980 0 0 {name=l212 sig_type=std_logic lab=pdb}
 C {lab_pin.sym} 2220 950 0 1 {name=l213 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 2220 1010 0 1 {name=l214 sig_type=std_logic lab=tcb}
 C {lab_pin.sym} 2220 980 0 1 {name=l215 sig_type=std_logic lab=VSS}

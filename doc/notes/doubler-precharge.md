@@ -6,10 +6,17 @@ first cut that reached -0.51 V at tt, and with the 1 ns plate edges about -0.2 V
 widened (doc/notes/doubler-plate-peak.md) the fine top plates reached -0.356 V at ff_hot (top bench, run
 d11-top-ff_hot), forward-biasing the cross-coupled NMOS drain junctions at every wake-up.
 
-Each top plate now has a diode-connected HV NMOS from VDDA (MPRFA, MPRFB 2 um, MPRCA, MPRCB 4 um, all 0.45 um long),
-which charges the plate to about VDDA less a threshold before EN. It is off once the plate is above that, so in
-regulation it adds only its source junction to the plate and no current. A scratch run of the top bench to 1.3 us at
-ff_hot compared three widths of the fine device, with the coarse one at twice the width.
+Each top plate now has an HV NMOS from VDDA (MPRFA, MPRFB 2 um, MPRCA, MPRCB 4 um, all 0.45 um long) with its gate
+on the doubler's own PDB, which charges the plate to about VDDA less a threshold from PD release until EN. It is off
+once the plate is above that, so in regulation it adds only its source junction to the plate and no current.
+
+The first cut tied the gate to VDDA as a diode. In power-down that left a path from VDDA through the precharge device,
+the top plate and the output PMOS at zero gate drive into VBOOST, which the PD switch holds at VSS: the pd bench read
+369.6 nA at ff_hot against the 50 nA limit, and 255 to 473 nA at the crossings. With the gate on PDB the device is off
+in power-down, and the pd bench reads 7.96 nA at ff_hot and 0.95 nA at ss, 1.71 V, 85 C (`signoff sim
+signoff/benlift.toml pd --corner ff_hot` and `signoff sim crossings/crossings.toml pd --corner ss_lovdd_hot`, before
+and after the change at commit 9f9bfb4). A scratch run of the top bench to 1.3 us at
+ff_hot, with the diode-connected first cut, compared three widths of the fine device, with the coarse one at twice the width.
 
 | Fine, coarse width | Lowest top plate after PD release (V) |
 |---|---|
