@@ -80,7 +80,7 @@ spread: netlists
 	$(PYTHON) doc/spread.py build/spread doc/regulation-spread.md $(SPREAD_CORNERS)
 
 # block benches once at each crossing of the ranges, outside CI
-CROSS_BENCHES := clkgen doubler comp rowdrv pd wake spread
+CROSS_BENCHES := clkgen doubler comp rowdrv pd wake spread top
 CROSS_JOBS := 3
 CROSS_CORNERS := ss_hivdd_cold ff_lovdd_hot ss_lovdd_hot ff_hivdd_cold ss_bcs ff_wcs
 crossings: netlists seq

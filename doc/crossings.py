@@ -18,7 +18,7 @@ def read_result(path, bench, corner):
     raise ValueError(f"{path}: no result line for {bench} at {corner}")
 
 
-def report(folder, benches, corners, conditions):
+def report(folder, benches, corners, conditions, note=""):
     lines = [
         "# Block benches at the crossings",
         "",
@@ -27,6 +27,10 @@ def report(folder, benches, corners, conditions):
         "schematic netlists with the doubler as extracted, no mismatch. A cell that reads as an error is a run that",
         "gave no figure.",
         "",
+    ]
+    if note:
+        lines += [note, ""]
+    lines += [
         "| Corner | Process | VDDA (V) | Temperature (C) | Passives |",
         "|---|---|---|---|---|",
     ]
@@ -62,14 +66,14 @@ def corner_conditions(config):
 
 
 def main(argv):
-    if len(argv) != 6:
-        sys.exit("usage: crossings.py RUN_FOLDER CONFIG OUT.md 'BENCH ...' 'CORNER ...'")
+    if len(argv) not in (6, 7):
+        sys.exit("usage: crossings.py RUN_FOLDER CONFIG OUT.md 'BENCH ...' 'CORNER ...' [NOTE]")
     conditions = corner_conditions(argv[2])
     corners = argv[5].split()
     missing = [corner for corner in corners if corner not in conditions]
     if missing:
         sys.exit(f"corners not in {argv[2]}: {', '.join(missing)}")
-    text = report(argv[1], argv[4].split(), corners, conditions)
+    text = report(argv[1], argv[4].split(), corners, conditions, argv[6] if len(argv) == 7 else "")
     Path(argv[3]).write_text(text)
     print(text, end="")
 

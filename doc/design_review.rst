@@ -102,12 +102,12 @@ open, the fix is not built yet and the finding stands.
      - high
      - MLP1 and MLP2 are 0.3/0.6 um in place of 0.5/2 um, and cross-coupled NMOS keepers MKN1 and MKN2 hold each
        shifter node at VSS until the other has fallen (doc/notes/rowdrv-shifter-kick.md). The top bench saves every
-       node of the macro's 479 devices (the doubler as extracted) and prints the largest voltage between two
+       node of the macro's 519 devices (the doubler as extracted) and prints the largest voltage between two
        terminals of any device and the lowest node, with the rows device_voltage (at most 3.6 V) and lowest_node
        (not below -0.3 V) at every corner. Clock-gate stack nodes in clkgen and three nodes left floating by PD's
-       edge were found that way and mended (doc/notes/clkgen-stack-kick.md, doc/notes/pd-entry-tail.md). The largest
-       device voltage is 3.61 V at ff_hot, across the fine pair's cross-coupled NMOS (D11), so device_voltage is
-       pending there.
+       edge were found that way and mended (doc/notes/clkgen-stack-kick.md, doc/notes/pd-entry-tail.md). With D10 and
+       D11 built the largest device voltage is 3.499 V and the lowest node -0.260 V over the three corners and the
+       finished mismatch samples (CI of commit 81db463).
      - The rowdrv bench (vdev_max_v 3.36 to 3.41 V, vnode_min_v -0.06 to -0.11 V); the top bench's rows
        device_voltage and lowest_node at every corner and mismatch sample (README).
    * - D2
@@ -182,10 +182,13 @@ open, the fix is not built yet and the finding stands.
      - critical (cost)
      - The top and avg benches co-simulate the sequencer's gate netlist with Icarus under d_cosim, with KLU, and the
        wake bench keeps the kit-cell transistors behind the header with the row seq_wake. All twelve mismatch runs
-       and the avg run finished then. The plate edges of about 1 ns (D2) and trtol 14 cut a top run in CI to 293 to
-       469 CPU seconds and the whole run to 115.5 CPU minutes, under the 150-minute target; a top run at ss_cold
-       (436 s) and the avg run (603 s) are still over their 6 and 10 minutes, and one ss_cold mismatch run stops on
-       a timestep too small, as one to three runs do under every truncation tolerance tried (doc/notes/bench-trtol.md).
+       and the avg run finished then. The plate edges of about 1 ns (D2) and trtol 14 cut a top run in CI of commit
+       b5faadb to 293 to 469 CPU seconds and the whole run to 115.5 CPU minutes; in the CI of commit 81db463 (the
+       repaired circuit, with three crossing runs alongside) a top run took 389 to 593 s and the whole run 110.1 CPU
+       minutes, under the 150-minute target, while the 6-minute target of a top run and the 10-minute target of the
+       avg run are missed (doc/notes/bench-cpu.md). Runs still stop on a timestep too small: the sequencer's clock
+       held at its bridge after READY and XSPICE's input limit taken out of play each let stopped runs finish, but
+       three top runs and the avg run of that CI stop, cause not found (doc/notes/bench-cosim-clock-hold.md).
      - The CPU times and the CI CPU sum in the README.
    * - D10
      - At PD release the top plates are uncharged, and the first decisions after EN drive them to -0.43 to -0.60 V

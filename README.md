@@ -31,111 +31,106 @@ layout as Magic extracts it (devices, wiring capacitance and coupling; `layout/d
 each device joined as in the schematic (`layout/merge_fingers.py`). Every analog block is transistors. In the top
 and avg benches the sequencer runs as its synthesised gate netlist on the kit's Verilog cell models under d_cosim
 (Icarus), with the shifters and lgate as transistors on both sides; the wake and pd benches run its netlist of kit
-cells as transistors. Runs: `bash .ci/run` on a clean clone of commit fc37be6 (`signoff run signoff/benlift.toml`), whose circuit, benches
-and settings are those of this commit, and the wake bench's READY excursion from runs of
-`signoff sim signoff/benlift.toml wake --corner C --samples 0 -j 1` on the same lgate and sequencer. Single-threaded
-ngspice runs, fixed seeds. The mismatch column holds eleven of the twelve samples: the top run of ss_cold sample 3
-stops on a timestep too small at 5.19 us (below).
+cells as transistors. Runs: `bash .ci/run` on a clean clone of commit 81db463 (`signoff run
+signoff/benlift.toml`), whose circuit, benches and settings are those of this commit. Single-threaded ngspice runs,
+fixed seeds. The mismatch column holds the nine of the twelve samples whose top run finished (below).
 
 | Figure | Limit | tt | ss_cold | ff_hot | Mismatch, 4 samples a corner |
 |---|---|---|---|---|---|
-| Reset node error after the pulse (mV) | at most 20 | 2.06 | 1.93 | 2.28 | greatest 2.26 (ff_hot sample 1) |
-| PD release to READY (us) | at most 5 (2 at tt, stretch) | 2.51 | 3.91 | 2.11 | greatest 3.86 (ss_cold sample 1) |
-| Output at READY against its level (%) | at most 2 | 0.30 | 0.01 | 0.20 | greatest 0.43 (ff_hot sample 3) |
-| Regulated level (V) | | 3.317 | 3.314 | 3.322 | |
-| Droop per row reset (mV) | at most 100 | 35.3 | 30.6 | 43.6 | greatest 44.7 (ff_hot sample 1) |
-| Row edge to within 20 mV of the level (ns) | at most 300 | 46 | 102 | 33 | greatest 108 (ss_cold sample 1) |
-| Output lower edge after READY (V) | at least 3.2 | 3.282 | 3.284 | 3.278 | least 3.265 (ff_hot sample 2) |
-| Output peak from PD release (V) | at most 3.6 | 3.335 | 3.322 | 3.340 | greatest 3.340 (ff_hot sample 4) |
-| Comparator bias at EN over its final value | at least 0.9 | 1.07 | 1.04 | 1.12 | |
-| READY pulses before the true one | | 0 | 0 | 0 | |
-| READY excursion before its edge, supply ramp included (V) | within 0.2 (own row) | 0.062 | 0.093 | 0.067 | |
+| Reset node error after the pulse (mV) | at most 20 | 2.07 | 1.93 | 2.25 | greatest 2.30 (ff_hot sample 3) |
+| PD release to READY (us) | at most 5 (2 at tt, stretch) | 2.46 | 3.66 | 2.01 | greatest 3.81 (ss_cold sample 3) |
+| Output at READY against its level (%) | at most 2 | 0.22 | 0.01 | 0.04 | greatest 0.36 (ff_hot sample 1) |
+| Regulated level (V) | | 3.317 | 3.314 | 3.323 | |
+| Droop per row reset (mV) | at most 100 | 35.6 | 30.3 | 44.6 | greatest 46.4 (ff_hot sample 4) |
+| Row edge to within 20 mV of the level (ns) | at most 300 | 44 | 84 | 42 | greatest 97 (ss_cold sample 1) |
+| Output lower edge after READY (V) | at least 3.2 | 3.282 | 3.284 | 3.278 | least 3.266 (tt sample 2) |
+| Output peak from PD release (V) | at most 3.6 | 3.334 | 3.322 | 3.343 | greatest 3.349 (ff_hot sample 1) |
+| Comparator bias at EN over its final value | at least 0.9 | 1.05 | 1.02 | 1.10 | |
+| READY excursion before its edge, supply ramp included (V) | within 0.2 (own row) | 0.116 | 0.094 | 0.074 | |
 | The same on the wake bench (V) | within 0.2 (own row) | 0.052 | 0.056 | 0.044 | |
-| Largest voltage between two terminals of any of the 495 devices (V) | at most 3.6 (own row) | 3.494 | 3.379 | 3.609 | greatest 3.608 (ff_hot sample 1) |
-| Lowest node of the macro (V) | at least -0.3 (own row) | -0.201 | -0.264 | -0.241 | least -0.283 (ff_hot sample 3) |
-| Peak VDDA current, PD release to PD asserted (mA) | | 4.78 | 3.77 | 5.69 | |
-| Largest rate of change of the VDDA current, same window (mA/ns) | | 15.7 | 15.5 | 20.8 | |
-| Peak VDDA current, READY to PD's edge (mA) | | 0.44 | 0.33 | 0.60 | |
-| Largest rate of change, READY to PD's edge (mA/ns) | at most 10 (own row) | 1.4 | 1.9 | 3.8 | |
-| PD asserted to VBOOST below 0.1 V (us) | at most 5 (own row) | 0.90 | 1.11 | 0.80 | |
+| Largest voltage between two terminals of any of the 519 devices (V) | at most 3.6 (own row) | 3.426 | 3.376 | 3.497 | greatest 3.499 (ff_hot sample 3) |
+| Lowest node of the macro (V) | at least -0.3 (own row) | -0.219 | -0.238 | -0.184 | least -0.260 (ss_cold sample 3) |
+| Peak VDDA current, PD release to PD asserted (mA) | | 5.74 | 4.61 | 6.70 | |
+| Largest rate of change of the VDDA current over 100 ps, same window (mA/ns) | | 6.6 | 6.1 | 7.4 | |
+| Peak VDDA current, READY to PD's edge (mA) | | 0.46 | 0.38 | 0.72 | |
+| Largest rate of change over 100 ps, READY to PD's edge (mA/ns) | at most 10 (own row) | 1.2 | 0.9 | 1.4 | |
+| PD asserted to VBOOST below 0.1 V (us) | at most 5 (own row) | 0.90 | 1.11 | 0.77 | |
 | READY and ROWG at the end of the tail (V) | within 0.1 (own rows) | 0.000, -0.000 | 0.000, -0.000 | 0.000, -0.000 | |
-| Lowest node from PD asserted (V) | at least -0.3 (own row) | -0.201 | -0.264 | -0.186 | |
+| Lowest node from PD asserted (V) | at least -0.3 (own row) | -0.219 | -0.219 | -0.184 | |
 | PD release to READY, kit-cell sequencer alone (us) | at most 5 (own row) | 1.36 | 1.36 | 1.36 | |
-| Power-down current over a row period, both supplies (nA) | at most 50 at ff_hot | | | 7.87 | |
-| Average current over a row period (uA) | at most 40 at tt | 17.80 | | | |
+| Power-down current over a row period, both supplies (nA) | at most 50 at ff_hot | | | 7.96 | |
+| Average current over a row period (uA) | at most 40 at tt | no figure (below) | | | |
 | Reset noise on the far node, an estimate from .noise (uV rms) | at most 75 (stretch) | 65.3 | | | |
 
-Every locked row that has a bench is met at the three corners, on the extracted doubler, except in the one stopped
-mismatch run: ss_cold sample 3 of the top bench stops on a timestep too small at 5.1885 us, in regulation, so the
-two rows on the mismatch samples (ripple_low_mc, ripple_peak_mc) have no figure there. No truncation tolerance tried
-(7, 10, 14) lets every run finish; each stops one to three other runs, so the stalls are a fragility of step control
-whose cause is not found (doc/notes/bench-trtol.md), and both rows are listed in `signoff/pending`. The rows of the
-project's own are met except device_voltage at ff_hot (below). The wake-up stretch row (2 us at tt) is missed at
-2.51 us. `signoff/pending` lists what is not built: the model, the sequencer's logic bench and flow, the model's and
-the logic's planted faults, the top-plate precharge, the fine top plate at ff_hot, the crossings on the circuit as
-it now is, and the CPU targets that are not met.
+Every locked row that has a bench is met at the three corners on the extracted doubler, except where a run gave no
+figure. Three of the twelve mismatch runs of the top bench stop on a timestep too small, at tt sample 1 (3.572 us),
+tt sample 3 (4.701 us) and ff_hot sample 2 (5.942 us), each while the comparator's output switches in regulation,
+and the avg run stops at 12.30 us ("trouble with node vdda"), so ripple_low_mc, ripple_peak_mc and avg_current are
+listed in `signoff/pending`. The cause is not found (doc/notes/bench-cosim-clock-hold.md, doc/notes/bench-cpu.md).
+Every row of the project's own is met. The wake-up stretch row (2 us at tt) is missed at 2.46 us. `signoff/pending`
+lists what is not built: the model, the sequencer's logic bench and flow, and the model's and the logic's planted
+faults, with the stopped runs and the CPU targets that are not met.
 
-The largest device voltage at ff_hot, 3.609 V, is across the fine pair's cross-coupled NMOS (MNFB, extracted as
-X81): the fine top plate heads for twice VDDA and the output PMOS drains it with a time constant of about 14 ns, so
-it peaks just above 3.6 V in regulation (D11 of `doc/design_review.rst`). It is listed in `signoff/pending`. Every
-other device stays under 3.6 V. The lowest node is taken over every node of every device of the macro, from PD
-release to the end of the power-down tail. The first runs of that figure found nodes below -0.3 V in clkgen's clock
-gates and three nodes left floating by PD's assertion; they are mended (doc/notes/clkgen-stack-kick.md,
-doc/notes/pd-entry-tail.md).
+The largest device voltage is taken over every device of the macro, and the lowest node over every node, from PD
+release to the end of the power-down tail. The fine top plate peaks when its bottom plate rises: it is 3.497 V at
+ff_hot and 3.504 V at the crossing of ss with 1.89 V and -20 C, with the fine output PMOS at 21 um and the fine
+drivers matched as extracted (doc/notes/doubler-plate-peak.md). The top plates are precharged from PD release, so
+none goes below VSS at wake-up (doc/notes/doubler-precharge.md).
 
-The rate of change of the VDDA current over the whole on-time, 15 to 21 mA/ns, is PD's release, whose edge
-reaches the gates of the four plate drivers' PD headers directly. It comes before READY, while no column resets.
-From READY on, with the plates switching in about 1 ns, it stays under 4 mA/ns (doc/notes/plate-edge-slew.md).
+The rate of change of the VDDA current over the whole on-time, 6 to 7 mA/ns, is PD's release, whose edge reaches the
+gates of the four plate drivers' PD headers directly, before READY and while no column resets. From READY on, with
+the plates switching in about 1 ns, it stays under 1.5 mA/ns (doc/notes/plate-edge-slew.md). It is taken over
+100 ps, since steps of a fraction of a picosecond made solver noise read as up to 21 mA/ns in earlier runs.
 
 The power-down current includes about 2 nA through the 1 Tohm shunts (`rshunt`) that ngspice adds to every node
 for convergence. The reset noise is an estimate: ngspice has no periodic noise analysis, so it is the noise of the
 closed switch settled on its node, integrated over all frequencies.
 
+The regulation spread (doc/regulation-spread.md, `make spread`, 30 samples a corner, schematic) puts the falling
+trip at 3.295 to 3.296 V with a 3 sigma of 18 mV, 77 to 78 mV above the 3.2 V edge, and the rising trip 278 to 279 mV
+below 3.6 V. The crossings of the specification's ranges (doc/crossings.md, `make crossings` benches run at the
+commits listed there) meet every row that their benches print. The thinnest margin is the wake-up at ss, 1.71 V and 85 C, 4.61 us against
+5 us, where the fine pair alone takes 2.4 us from the low tap to the trip; the largest device voltage there is
+3.504 V, at ss, 1.89 V and -20 C.
+
 ### Drawn doubler
 
 ![Doubler layout](doc/doubler_layout.png)
 
-The doubler core (both pairs' final bottom-plate drivers, output and cross-coupled devices, bulk switches and the
-four flying capacitors) is drawn by `layout/doubler.tcl`, a Magic script that `make layout` runs into `build/`. The
-two halves of each pair are mirrored about the centre, each well at VBOOST potential has its own tap ring apart from
-the VDDA wells, and the plate and VBOOST wires are 2 to 4 um wide. The plot is made by `doc/plot_layout.py` from the
-built GDS. `signoff run signoff/doubler.toml` passes DRC, LVS, extraction and its row (the fine pair's ceiling at
-3.4 uA on ideal plate phases: 3.338 V at ss_cold, at least 3.3) at the three corners, and catches both planted
-faults (`tests/faults/`: the fine pair's bulk switches wired to the other top plate in the schematic, and one well
-tie drawn to VBOOST in the layout), each by LVS.
+The doubler core (both pairs' final bottom-plate drivers, output and cross-coupled devices, precharge devices, bulk
+switches and the four flying capacitors) is drawn by `layout/doubler.tcl`, a Magic script that `make layout` runs
+into `build/`. The two halves of each pair are mirrored about the centre, each well at VBOOST potential has its own
+tap ring apart from the VDDA wells, and the plate and VBOOST wires are 2 to 4 um wide. The plot is made by
+`doc/plot_layout.py` from the built GDS. `signoff run signoff/doubler.toml` passes DRC, LVS, extraction and its row
+(the fine pair's ceiling at 3.4 uA on ideal plate phases, at least 3.3 V) at the three corners, and catches both
+planted faults (`tests/faults/`: the fine pair's bulk switches wired to the other top plate in the schematic, and
+one well tie drawn to VBOOST in the layout), each by LVS.
 
-| Figure (extracted layout, `signoff run signoff/doubler.toml` and build/extracted/doubler_nf.spice) | Value |
+| Figure (extracted layout, `signoff run signoff/doubler.toml` and build/extracted/doubler_nf.spice, commit 81db463) | Value |
 |---|---|
-| Area, 516.4 um by 129.5 um (um2) | 66,869 |
-| Wiring capacitance of the fine top plates tfa, tfb (fF) | 52.6, 52.5 |
-| Wiring capacitance of the coarse top plates tca, tcb (fF) | 115.2, 118.5 |
-| Wiring capacitance of the fine and coarse bottom plates (fF) | 112 to 113, 268 to 271 |
+| Area, 527.4 um by 129.5 um (um2) | 68,531 |
+| Wiring capacitance of the fine top plates tfa, tfb (fF) | 63.1, 63.0 |
+| Wiring capacitance of the coarse top plates tca, tcb (fF) | 120.1, 123.5 |
 
-The schematic carries no estimate on the plates, so the top plates gain these capacitances against it; the two
-halves of the fine pair match within 0.2% and those of the coarse pair within 3%.
+The schematic carries no estimate on the plates, so the top plates gain these capacitances against it.
 
 ### Simulation cost
 
-In the CI run of commit b5faadb (`bash .ci/run` on a clean clone, the same circuit, benches and settings as the
-results above) one top run took 322 CPU seconds at tt, 436 s at ss_cold and 293 s at ff_hot (mismatch samples 300
-to 469 s; the stopped run 328 s), and the avg run 603 s, with eight runs sharing the 8-core machine. In the CI run
-of commit 72d40e1, on the schematic doubler, the same runs took 799, 927 and 747 s (samples 720 to 970 s) and the
-avg run 1,595 s. The whole `.ci/run` took 21.9 minutes (1,315 s) of wall time on this 8-core machine, with a CPU sum
-of 115.5 minutes (6,888 s user and 42 s system time of `.ci/run` and all its children, from `/usr/bin/time`),
-against 253 minutes before; on a 2-core machine that is about an hour of wall time. A second clean-clone run, of
-commit 2e5c02c (documents only changed), took 19.7 minutes of wall time and 103.9 CPU minutes (6,199 s user, 36 s
-system), so the sum moves by about a tenth with the machine's load. Against the targets: the CPU sum
-is under 150 minutes, with about 34 minutes left for the model's transistor runs and the faults still to come; a top
-run is under 6 minutes at tt and ff_hot but not at ss_cold (436 s, samples up to 469 s); the avg run is just over
-10 minutes. Two changes moved the cost: the plate edges of about 1 ns (a top run at tt alone took 321 s against
-about 460 s for the landed circuit, scratch runs on the schematic doubler) and trtol 14 in place of 7 (19 to 22%,
-doc/notes/bench-trtol.md). The extracted doubler's wiring adds to every run; its share was not separated from the
-machine's load in these runs. Where the time of a top run goes, and the settings tried against it, are in
-doc/notes/bench-cpu.md.
+In the CI run of commit 81db463 (`bash .ci/run` on a clean clone, the results above) one top run took 427 CPU
+seconds at tt, 534 s at ss_cold and 389 s at ff_hot (mismatch samples 416 to 593 s), and the avg run 552 s before it
+stopped, with up to eight runs of CI and three runs of `make crossings` sharing the 8-core machine. In the CI run of
+commit b5faadb the same top runs took 322, 436 and 293 s, and in that of commit 72d40e1, on the schematic doubler,
+799, 927 and 747 s. The whole `.ci/run` of 81db463 took 23.4 minutes of wall time on this 8-core machine, with a CPU
+sum of 110.1 minutes (6,567 s user and 38 s system time of `.ci/run` and all its children, from `/usr/bin/time`),
+against 253 minutes at 72d40e1; on a 2-core machine that is about an hour of wall time. The sum is under 150 minutes,
+but a top run is over 6 minutes at every corner and the avg run near 10, so both stay in `signoff/pending`. Device
+evaluation is 81% of a run and clkgen holds 322 of the 519 MOS; the settings that would save 6 to 10% each move
+recover_ns, vmax_v or t_ready_us by more than the agreement tolerance (doc/notes/bench-cpu.md).
 
 ![Top bench at tt](doc/top_tt.png)
 
-The plot shows the top bench at tt (run k-tt, made by `doc/plot_top.py` from its waveforms): VBOOST from power-down
+The plot shows the top bench at tt (its run in the CI of commit 81db463, made by `doc/plot_top.py` from its
+waveforms): VBOOST from power-down
 release through READY, the row reset and the power-down tail, the row gate line and the far integration node, and
 READY.
 
@@ -202,8 +197,8 @@ it. `python3 doc/plot_layout.py build/layout/doubler.gds doc/doubler_layout.png`
 Two make targets run outside CI and write their results into `doc/`: `make spread` runs the divider and comparator
 for 30 mismatch samples at each corner (doc/regulation-spread.md), and `make crossings` runs the block benches at the
 crossings of the specification's ranges (doc/crossings.md). The spread in doc/regulation-spread.md was made at
-commit bb171f6 from the schematics, with the lower tap capacitors returned to VSS and the spread bench started from
-0 V in power-down (doc/notes/spread-bench-taps.md).
+commit 81db463 from the schematics, with the comparator's 16-unit bias string, the lower tap capacitors returned to
+VSS and the spread bench started from 0 V in power-down (doc/notes/spread-bench-taps.md).
 
 `bash .ci/run` is the whole check that CI runs: it builds everything, runs `make test`, runs `signoff run` on each
 configuration in `signoff/` and prints the open items. `signoff sim signoff/benlift.toml BENCH --corner tt

@@ -7,6 +7,6 @@ lower edge, and the mean plus 3 sigma of the rising trip below its 3.6 V peak, b
 
 | Corner | Samples | Rising trip (V), mean | 3 sigma (mV) | Falling trip (V), mean | 3 sigma (mV) | Hysteresis (mV), mean | Margin to 3.2 V (mV) | Margin to 3.6 V (mV) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 30 | 3.3009 | 21.7 | 3.2941 | 21.7 | 6.82 | 72 | 277 |
-| ss_cold | 30 | 3.3005 | 21.8 | 3.2947 | 21.8 | 5.77 | 73 | 278 |
-| ff_hot | 30 | 3.3015 | 21.5 | 3.2932 | 21.5 | 8.28 | 72 | 277 |
+| tt | 30 | 3.3030 | 18.1 | 3.2957 | 17.9 | 7.28 | 78 | 279 |
+| ss_cold | 30 | 3.3026 | 18.0 | 3.2964 | 17.9 | 6.22 | 78 | 279 |
+| ff_hot | 30 | 3.3036 | 18.1 | 3.2947 | 18.0 | 8.84 | 77 | 278 |

@@ -25,3 +25,15 @@ unchanged. With that change both stalled runs finish: the copy of the ss_cold sa
 past 5.6 us, and the ss_cold top run at commit 0115741 gives every figure (`signoff sim signoff/benlift.toml top --corner
 ss_cold --samples 0`, 390 s of analysis on a loaded machine). The cause inside ngspice (which device or event fails Newton at the minimum step)
 was not found.
+
+## In CI afterwards
+
+The clock hold does not make every run finish. In the CI run of commit 81db463, which also has XSPICE's limit on
+code-model inputs taken out of play (doc/notes/bench-cpu.md) and the repaired doubler and comparator, the top runs of
+tt sample 1, tt sample 3 and ff_hot sample 2 stop at 3.572, 4.701 and 5.942 us, and the avg run at 12.30 us with
+"trouble with node vdda". The three top runs stop as the comparator's output switches in regulation (PUMP rising
+through 0.6 to 0.8 V at tt, the inverter after the first stage at ff_hot), after READY, so with the sequencer's clock
+already held. Copies of those three run folders rerun with the input limit back on: tt sample 1 and ff_hot sample 2
+finish, and tt sample 3 stops 0.4 ns later than before. So the stops follow the step sequence and are not tied to one
+setting or one event, the input limit and the clock hold each remove some and not others, and the cause is still not
+found. The two mismatch ripple rows and avg_current are listed in `signoff/pending` with these runs.

@@ -119,6 +119,10 @@ option also covers the bridges before READY. Two other kinds of stop remain: at 
 step cap of 5 ns or more, and at 2.164 us at a comparator transition with the step cap at 2 ns and trtol 20. Their
 cause was not found.
 
+The CI run of commit 81db463, with the option set, still stopped three top runs and the avg run, and two of those
+three top runs finish with the option left out, so the option moves which runs stop rather than removing the stops
+(doc/notes/bench-cosim-clock-hold.md). It stays, because its figures agree with the old setting's.
+
 ## Adopted
 
 The long benches set `.option convstep=100 convabsstep=100` (macro_bench.spice), and the top and avg decks print

@@ -37,6 +37,7 @@ are "timestep too small", at 1.25e-21 s.
 | trtol 14, xtrtol 14 | fc37be6 | ss_cold sample 3 at 5.1885 us (cause unrecorded), while PUMP rises in regulation |
 | trtol 7 (default), xtrtol 7 | 4979d08 | ff_hot at 0.8085 us ("trouble with node vddl#branch", before EN), ss_cold at 6.2660 us and ss_cold sample 1 at 6.2397 us (cause unrecorded) |
 | trtol 10, xtrtol 10 | 1567e11 | ss_cold sample 2 at 5.0676 us (cause unrecorded) |
+| trtol 14, xtrtol 14, sequencer clock held after READY, convstep 100 | 81db463 | tt sample 1 at 3.5723 us, tt sample 3 at 4.7010 us, ff_hot sample 2 at 5.9423 us (cause unrecorded), avg at 12.2976 us (trouble with node vdda) |
 
 The run folder of ss_cold sample 3 of the first of these, rerun by hand with ngspice, finished with trtol 7 and
 with 10 and stopped at the same instant with 14 and maxord=2. Which run stops moves with the setting, and so does the
