@@ -185,7 +185,8 @@ open, the fix is not built yet and the finding stands.
        and the avg run finished then. The plate edges of about 1 ns (D2) and trtol 14 cut a top run in CI of commit
        b5faadb to 293 to 469 CPU seconds and the whole run to 115.5 CPU minutes; in the CI of commit 81db463 (the
        repaired circuit, with three crossing runs alongside) a top run took 389 to 593 s and the whole run 110.1 CPU
-       minutes, under the 150-minute target, while the 6-minute target of a top run and the 10-minute target of the
+       minutes, and in the clean-clone CI of commit 9b11b71, alone on the machine, 341 to 476 s and 126.8 CPU minutes,
+       under the 150-minute target, while the 6-minute target of a top run and the 10-minute target of the
        avg run are missed (doc/notes/bench-cpu.md). Runs still stop on a timestep too small: the sequencer's clock
        held at its bridge after READY and XSPICE's input limit taken out of play each let stopped runs finish, but
        three top runs and the avg run of that CI stop, cause not found (doc/notes/bench-cosim-clock-hold.md).

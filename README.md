@@ -116,14 +116,14 @@ The schematic carries no estimate on the plates, so the top plates gain these ca
 
 ### Simulation cost
 
-In the CI run of commit 81db463 (`bash .ci/run` on a clean clone, the results above) one top run took 427 CPU
-seconds at tt, 534 s at ss_cold and 389 s at ff_hot (mismatch samples 416 to 593 s), and the avg run 552 s before it
-stopped, with up to eight runs of CI and three runs of `make crossings` sharing the 8-core machine. In the CI run of
-commit b5faadb the same top runs took 322, 436 and 293 s, and in that of commit 72d40e1, on the schematic doubler,
-799, 927 and 747 s. The whole `.ci/run` of 81db463 took 23.4 minutes of wall time on this 8-core machine, with a CPU
-sum of 110.1 minutes (6,567 s user and 38 s system time of `.ci/run` and all its children, from `/usr/bin/time`),
-against 253 minutes at 72d40e1; on a 2-core machine that is about an hour of wall time. The sum is under 150 minutes,
-but a top run is over 6 minutes at every corner and the avg run near 10, so both stay in `signoff/pending`. Device
+In the clean-clone CI run of commit 9b11b71 (`bash .ci/run`, the same circuit, benches and figures as the CI run of
+81db463 above, nothing else running on the 8-core machine) one top run took 370 CPU seconds at tt, 463 s at ss_cold
+and 341 s at ff_hot (the mismatch samples that finished up to 476 s), and the avg run 654 s before it stopped. In the
+CI run of commit b5faadb the same top runs took 322, 436 and 293 s, and in that of commit 72d40e1, on the schematic
+doubler, 799, 927 and 747 s. The whole `.ci/run` of 9b11b71 took 23.3 minutes of wall time, with a CPU sum of 126.8
+minutes (7,562 s user and 43 s system time of `.ci/run` and all its children, from `/usr/bin/time`), against 253
+minutes at 72d40e1; on a 2-core machine that is about 65 minutes of wall time. The sum is under 150 minutes, but a
+top run is over 6 minutes at every corner and the avg run over 10, so both stay in `signoff/pending`. Device
 evaluation is 81% of a run and clkgen holds 322 of the 519 MOS; the settings that would save 6 to 10% each move
 recover_ns, vmax_v or t_ready_us by more than the agreement tolerance (doc/notes/bench-cpu.md).
 
