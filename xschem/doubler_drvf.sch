@@ -39,7 +39,7 @@ C {lab_pin.sym} 1800 100 0 0 {name=l17 sig_type=std_logic lab=IN}
 C {lab_pin.sym} 1840 70 0 1 {name=l18 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 1840 130 0 1 {name=l19 sig_type=std_logic lab=ngx}
 C {lab_pin.sym} 1840 100 0 1 {name=l20 sig_type=std_logic lab=VDDA}
-T {slow pull-up: the falling plate trails the rising one by at most 0.3 ns as extracted} 1760 150 0 0 0.2 0.2 {}
+T {slow pull-up: the falling plate trails the rising one by about 0.3 ns as extracted, not 0.6} 1760 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2200 100 0 0 {name=M6 l=0.4u w=0.75u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2180 100 0 0 {name=l21 sig_type=std_logic lab=pgb}
 C {lab_pin.sym} 2220 70 0 1 {name=l22 sig_type=std_logic lab=ngx}
