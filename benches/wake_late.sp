@@ -45,6 +45,7 @@ let t_pd = -1
 let t_vddls = -1
 let t_rstn = -1
 let t_en = -1
+let en_high_v = -1
 let t_skip = -1
 let t_edge = -1
 let t_ready_first = -1
@@ -72,7 +73,7 @@ meas tran t_vddls when v(VDDLS)=$&valid_vddls rise=1 td=$&t_pd
 meas tran vddls_at find v(VDDLS) at=$&t_vddls
 meas tran rstnl_at find v(RSTNL) at=$&t_vddls
 meas tran t_rstn when v(RSTN)=$&half_vdda rise=last
-meas tran t_en when v(EN)=$&half_vdda rise=1 td=$&t_pd
+meas tran t_en when v(EN)=$&half_vdda rise=last
 meas tran t_skip when v(LPUMP)=$&half_vdda fall=1 td=$&t_pd
 meas tran t_ready_first when v(READY)=$&half_vddl rise=1 td=$&t_pd
 meas tran t_ready when v(READY)=$&half_vddl rise=last
@@ -85,7 +86,11 @@ let before_ready = t_ready - 10n
 meas tran ready_high_v max v(READY) from=0 to=$&before_ready
 meas tran ready_low_v min v(READY) from=0 to=$&before_ready
 
-if t_pd < 0 | t_vddls < 0 | vddls_at <= 0 | rstnl_at = -1 | t_rstn < 0 | t_en < 0
+* EN before its true edge, for the record
+let before_en = t_en - 10n
+meas tran en_high_v max v(EN) from=0 to=$&before_en
+
+if t_pd < 0 | t_vddls < 0 | vddls_at <= 0 | rstnl_at = -1 | t_rstn < 0 | t_en < 0 | en_high_v = -1
   let failed = 1
 end
 if t_skip < 0 | t_edge < 0 | t_ready_first < 0 | t_ready < 0 | ready_high_v = -1 | ready_low_v = 1
@@ -104,7 +109,8 @@ if failed = 0
   let t_en_us = 1e6 * (t_en - t_pd)
   let t_skip_us = 1e6 * (t_skip - t_pd)
   let t_ready_us = 1e6 * (t_ready_first - t_pd)
-  print rstnl_frac ready_after_skip_ns ready_excursion_v t_vddls_us t_rstn_us t_en_us t_skip_us t_ready_us
+  let en_early_v = en_high_v
+  print rstnl_frac ready_after_skip_ns ready_excursion_v en_early_v t_vddls_us t_rstn_us t_en_us t_skip_us t_ready_us
 else
   echo "wake_late: a measure failed, no figure printed"
 end
