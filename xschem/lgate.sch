@@ -30,7 +30,7 @@ C {lab_pin.sym} 800 -30 0 1 {name=p18 sig_type=std_logic lab=VDDLS}
 C {lab_pin.sym} 800 30 0 1 {name=p19 sig_type=std_logic lab=VSS}
 T {3.7 pf: clock edge charge of the sequencer} 860 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1200 0 0 0 {name=M3 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 30 0 1 {name=p20 sig_type=std_logic lab=rtop}
+C {lab_pin.sym} 1220 30 0 1 {name=p20 sig_type=std_logic lab=rsup}
 C {lab_pin.sym} 1180 0 0 0 {name=p21 sig_type=std_logic lab=PD}
 C {lab_pin.sym} 1220 -30 0 1 {name=p22 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 1220 0 0 1 {name=p23 sig_type=std_logic lab=VDDA}
@@ -131,3 +131,27 @@ C {sg13g2_pr/cap_cmim.sym} 1200 900 0 0 {name=C3 model=cap_cmim w=3e-6 l=3e-6 m=
 C {lab_pin.sym} 1200 870 0 1 {name=p82 sig_type=std_logic lab=READY}
 C {lab_pin.sym} 1200 930 0 1 {name=p83 sig_type=std_logic lab=VSS}
 T {13.5 ff: outweighs m14's coupling to vddl below threshold} 1260 940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 900 0 0 {name=M16 l=4u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 930 0 1 {name=p84 sig_type=std_logic lab=vddls_low}
+C {lab_pin.sym} 1580 900 0 0 {name=p85 sig_type=std_logic lab=VDDLS}
+C {lab_pin.sym} 1620 870 0 1 {name=p86 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 1620 900 0 1 {name=p87 sig_type=std_logic lab=VDDA}
+T {weak: at most 0.1 ua with vddls up, where vgs is vddl - vdda} 1660 940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 900 0 0 {name=M17 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 870 0 1 {name=p88 sig_type=std_logic lab=vddls_low}
+C {lab_pin.sym} 1980 900 0 0 {name=p89 sig_type=std_logic lab=VDDLS}
+C {lab_pin.sym} 2020 930 0 1 {name=p90 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2020 900 0 1 {name=p91 sig_type=std_logic lab=VSS}
+T {strong: trips at 0.50 to 0.70 v of vddls} 2060 940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1200 0 0 {name=M18 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1230 0 1 {name=p92 sig_type=std_logic lab=rtop}
+C {lab_pin.sym} -20 1200 0 0 {name=p93 sig_type=std_logic lab=vddls_low}
+C {lab_pin.sym} 20 1170 0 1 {name=p94 sig_type=std_logic lab=rsup}
+C {lab_pin.sym} 20 1200 0 1 {name=p95 sig_type=std_logic lab=VDDA}
+T {no charge before vddls: small against 230 kohm} 60 1240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 1200 0 0 {name=M19 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 1170 0 1 {name=p96 sig_type=std_logic lab=rc}
+C {lab_pin.sym} 380 1200 0 0 {name=p97 sig_type=std_logic lab=vddls_low}
+C {lab_pin.sym} 420 1230 0 1 {name=p98 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 420 1200 0 1 {name=p99 sig_type=std_logic lab=VSS}
+T {holds c2 empty until vddls is up} 460 1240 0 0 0.2 0.2 {}
