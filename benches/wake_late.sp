@@ -86,7 +86,7 @@ let before_ready = t_ready - 10n
 meas tran ready_high_v max v(READY) from=0 to=$&before_ready
 meas tran ready_low_v min v(READY) from=0 to=$&before_ready
 
-* EN before its true edge, for the record
+* EN before its true edge
 let before_en = t_en - 10n
 meas tran en_high_v max v(EN) from=0 to=$&before_en
 
