@@ -155,7 +155,9 @@ PD must stay high while either supply ramps, and ROW is issued only after READY.
 
 In power-down the clock stops at the first gate of clkgen, the comparator bias is off, the divider is open, VBOOST
 is discharged, ROWG is low, the logic supply VDDLS is switched off and READY is held low. When PD falls, VDDLS comes
-up and RSTN releases the sequencer about 150 ns later. The sequencer waits 8 clock cycles for the bias and raises EN.
+up and RSTN releases the sequencer about 150 ns later. The release also waits for VDDLS to pass 0.5 to 0.7 V, so
+when VDDL arrives after PD falls the sequencer still powers up in reset (doc/notes/lgate-supply-order.md). The
+sequencer waits 8 clock cycles for the bias and raises EN.
 
 Each pump decision is taken at a clock edge, at both edges of CLK, and a fired decision toggles one phase per pair,
 so it moves exactly one charge packet and the two bottom plates of a pair are never both high or both low. Both
