@@ -143,3 +143,39 @@ C {lab_pin.sym} 1460 790 0 1 {name=l87 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1460 760 0 1 {name=l88 sig_type=std_logic lab=VSS}
 T {minimum} 1380 810 0 0 0.2 0.2 {}
 T {pfa is held from the row edge on, and the first fine toggle after it, forced or not, disarms until row falls} 300 1000 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 300 900 0 0 {name=CW1 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 300 870 0 0 {name=lw1a sig_type=std_logic lab=rp}
+C {lab_pin.sym} 300 930 0 0 {name=lw1b sig_type=std_logic lab=VSS}
+T {wire estimate, 3 ff} 240 950 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 680 900 0 0 {name=CW2 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 680 870 0 0 {name=lw2a sig_type=std_logic lab=p}
+C {lab_pin.sym} 680 930 0 0 {name=lw2b sig_type=std_logic lab=VSS}
+T {wire estimate, 3 ff} 620 950 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1060 900 0 0 {name=CW3 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 1060 870 0 0 {name=lw3a sig_type=std_logic lab=pb}
+C {lab_pin.sym} 1060 930 0 0 {name=lw3b sig_type=std_logic lab=VSS}
+T {wire estimate, 3 ff} 1000 950 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1440 900 0 0 {name=CW4 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 1440 870 0 0 {name=lw4a sig_type=std_logic lab=q}
+C {lab_pin.sym} 1440 930 0 0 {name=lw4b sig_type=std_logic lab=VSS}
+T {wire estimate, 3 ff} 1380 950 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1820 900 0 0 {name=CW5 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 1820 870 0 0 {name=lw5a sig_type=std_logic lab=mm}
+C {lab_pin.sym} 1820 930 0 0 {name=lw5b sig_type=std_logic lab=VSS}
+T {wire estimate, 3 ff} 1760 950 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2200 900 0 0 {name=CW6 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 2200 870 0 0 {name=lw6a sig_type=std_logic lab=armed}
+C {lab_pin.sym} 2200 930 0 0 {name=lw6b sig_type=std_logic lab=VSS}
+T {wire estimate, 3 ff} 2140 950 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 300 1120 0 0 {name=CW7 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 300 1090 0 0 {name=lw7a sig_type=std_logic lab=y}
+C {lab_pin.sym} 300 1150 0 0 {name=lw7b sig_type=std_logic lab=VSS}
+T {wire estimate, 3 ff} 240 1170 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 680 1120 0 0 {name=CW8 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 680 1090 0 0 {name=lw8a sig_type=std_logic lab=z}
+C {lab_pin.sym} 680 1150 0 0 {name=lw8b sig_type=std_logic lab=VSS}
+T {wire estimate, 3 ff} 620 1170 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1060 1120 0 0 {name=CW9 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 1060 1090 0 0 {name=lw9a sig_type=std_logic lab=ARMB}
+C {lab_pin.sym} 1060 1150 0 0 {name=lw9b sig_type=std_logic lab=VSS}
+T {wire estimate, 3 ff} 1000 1170 0 0 0.2 0.2 {}

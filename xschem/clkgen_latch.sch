@@ -71,3 +71,19 @@ C {lab_pin.sym} 1460 290 0 1 {name=l38 sig_type=std_logic lab=Q}
 C {lab_pin.sym} 1460 350 0 1 {name=l39 sig_type=std_logic lab=n}
 C {lab_pin.sym} 1460 320 0 1 {name=l40 sig_type=std_logic lab=VDDA}
 T {minimum} 1380 370 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 300 500 0 0 {name=CW1 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 300 470 0 0 {name=lw1a sig_type=std_logic lab=n}
+C {lab_pin.sym} 300 530 0 0 {name=lw1b sig_type=std_logic lab=VSS}
+T {wire estimate, 3 ff} 240 550 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 680 500 0 0 {name=CW2 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 680 470 0 0 {name=lw2a sig_type=std_logic lab=x}
+C {lab_pin.sym} 680 530 0 0 {name=lw2b sig_type=std_logic lab=VSS}
+T {wire estimate, 3 ff} 620 550 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1060 500 0 0 {name=CW3 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 1060 470 0 0 {name=lw3a sig_type=std_logic lab=x2}
+C {lab_pin.sym} 1060 530 0 0 {name=lw3b sig_type=std_logic lab=VSS}
+T {wire estimate, 3 ff} 1000 550 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1440 500 0 0 {name=CW4 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 1440 470 0 0 {name=lw4a sig_type=std_logic lab=Q}
+C {lab_pin.sym} 1440 530 0 0 {name=lw4b sig_type=std_logic lab=VSS}
+T {wire estimate, 3 ff} 1380 550 0 0 0.2 0.2 {}

@@ -179,3 +179,47 @@ C {lab_pin.sym} 1460 950 0 1 {name=l110 sig_type=std_logic lab=Q}
 C {lab_pin.sym} 1460 1010 0 1 {name=l111 sig_type=std_logic lab=sh}
 C {lab_pin.sym} 1460 980 0 1 {name=l112 sig_type=std_logic lab=VDDA}
 T {minimum} 1380 1030 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 300 1200 0 0 {name=CW1 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 300 1170 0 0 {name=lw1a sig_type=std_logic lab=cb}
+C {lab_pin.sym} 300 1230 0 0 {name=lw1b sig_type=std_logic lab=VSS}
+T {wire estimate, 3 ff} 240 1250 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 680 1200 0 0 {name=CW2 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 680 1170 0 0 {name=lw2a sig_type=std_logic lab=m}
+C {lab_pin.sym} 680 1230 0 0 {name=lw2b sig_type=std_logic lab=VSS}
+T {wire estimate, 3 ff} 620 1250 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1060 1200 0 0 {name=CW3 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 1060 1170 0 0 {name=lw3a sig_type=std_logic lab=mb}
+C {lab_pin.sym} 1060 1230 0 0 {name=lw3b sig_type=std_logic lab=VSS}
+T {wire estimate, 3 ff} 1000 1250 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1440 1200 0 0 {name=CW4 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 1440 1170 0 0 {name=lw4a sig_type=std_logic lab=x3}
+C {lab_pin.sym} 1440 1230 0 0 {name=lw4b sig_type=std_logic lab=VSS}
+T {wire estimate, 3 ff} 1380 1250 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1820 1200 0 0 {name=CW5 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 1820 1170 0 0 {name=lw5a sig_type=std_logic lab=mf}
+C {lab_pin.sym} 1820 1230 0 0 {name=lw5b sig_type=std_logic lab=VSS}
+T {wire estimate, 3 ff} 1760 1250 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2200 1200 0 0 {name=CW6 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 2200 1170 0 0 {name=lw6a sig_type=std_logic lab=sl}
+C {lab_pin.sym} 2200 1230 0 0 {name=lw6b sig_type=std_logic lab=VSS}
+T {wire estimate, 3 ff} 2140 1250 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 300 1420 0 0 {name=CW7 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 300 1390 0 0 {name=lw7a sig_type=std_logic lab=sh}
+C {lab_pin.sym} 300 1450 0 0 {name=lw7b sig_type=std_logic lab=VSS}
+T {wire estimate, 3 ff} 240 1470 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 680 1420 0 0 {name=CW8 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 680 1390 0 0 {name=lw8a sig_type=std_logic lab=x7}
+C {lab_pin.sym} 680 1450 0 0 {name=lw8b sig_type=std_logic lab=VSS}
+T {wire estimate, 3 ff} 620 1470 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1060 1420 0 0 {name=CW9 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 1060 1390 0 0 {name=lw9a sig_type=std_logic lab=x10}
+C {lab_pin.sym} 1060 1450 0 0 {name=lw9b sig_type=std_logic lab=VSS}
+T {wire estimate, 3 ff} 1000 1470 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1440 1420 0 0 {name=CW10 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 1440 1390 0 0 {name=lw10a sig_type=std_logic lab=Q}
+C {lab_pin.sym} 1440 1450 0 0 {name=lw10b sig_type=std_logic lab=VSS}
+T {wire estimate, 3 ff} 1380 1470 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1820 1420 0 0 {name=CW11 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 1820 1390 0 0 {name=lw11a sig_type=std_logic lab=QB}
+C {lab_pin.sym} 1820 1450 0 0 {name=lw11b sig_type=std_logic lab=VSS}
+T {wire estimate, 3 ff} 1760 1470 0 0 0.2 0.2 {}

@@ -319,3 +319,39 @@ C {lab_pin.sym} 1280 2170 0 1 {name=l214 sig_type=std_logic lab=hs}
 C {lab_pin.sym} 1280 2230 0 1 {name=l215 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1280 2200 0 1 {name=l216 sig_type=std_logic lab=VSS}
 T {holds hs in pd: nb's fall through the 6u gates drove it to -0.46 v} 1330 2190 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 300 2400 0 0 {name=CW1 model=cparasitic C=4f spiceprefix=X}
+C {lab_pin.sym} 300 2370 0 0 {name=lw1a sig_type=std_logic lab=o1}
+C {lab_pin.sym} 300 2430 0 0 {name=lw1b sig_type=std_logic lab=VSS}
+T {wire across the input pair and loads, 4 ff} 240 2450 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 680 2400 0 0 {name=CW2 model=cparasitic C=4f spiceprefix=X}
+C {lab_pin.sym} 680 2370 0 0 {name=lw2a sig_type=std_logic lab=o2}
+C {lab_pin.sym} 680 2430 0 0 {name=lw2b sig_type=std_logic lab=VSS}
+T {wire across the input pair and loads, 4 ff} 620 2450 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1060 2400 0 0 {name=CW3 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 1060 2370 0 0 {name=lw3a sig_type=std_logic lab=x}
+C {lab_pin.sym} 1060 2430 0 0 {name=lw3b sig_type=std_logic lab=VSS}
+T {wire estimate, 3 ff} 1000 2450 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1440 2400 0 0 {name=CW4 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 1440 2370 0 0 {name=lw4a sig_type=std_logic lab=y}
+C {lab_pin.sym} 1440 2430 0 0 {name=lw4b sig_type=std_logic lab=VSS}
+T {wire estimate, 3 ff} 1380 2450 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1820 2400 0 0 {name=CW5 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 1820 2370 0 0 {name=lw5a sig_type=std_logic lab=xb}
+C {lab_pin.sym} 1820 2430 0 0 {name=lw5b sig_type=std_logic lab=VSS}
+T {wire estimate, 3 ff} 1760 2450 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2200 2400 0 0 {name=CW6 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 2200 2370 0 0 {name=lw6a sig_type=std_logic lab=x2}
+C {lab_pin.sym} 2200 2430 0 0 {name=lw6b sig_type=std_logic lab=VSS}
+T {wire estimate, 3 ff} 2140 2450 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 300 2620 0 0 {name=CW7 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 300 2590 0 0 {name=lw7a sig_type=std_logic lab=h}
+C {lab_pin.sym} 300 2650 0 0 {name=lw7b sig_type=std_logic lab=VSS}
+T {wire estimate, 3 ff} 240 2670 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 680 2620 0 0 {name=CW8 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 680 2590 0 0 {name=lw8a sig_type=std_logic lab=hs}
+C {lab_pin.sym} 680 2650 0 0 {name=lw8b sig_type=std_logic lab=VSS}
+T {wire estimate, 3 ff} 620 2670 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1060 2620 0 0 {name=CW9 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 1060 2590 0 0 {name=lw9a sig_type=std_logic lab=on}
+C {lab_pin.sym} 1060 2650 0 0 {name=lw9b sig_type=std_logic lab=VSS}
+T {wire estimate, 3 ff} 1000 2670 0 0 0.2 0.2 {}
