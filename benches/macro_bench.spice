@@ -5,8 +5,14 @@
 .include ../spice/row.spice
 
 * supplies ramp up with PD held high, so the run starts from zero with no operating point
-vdda vdda_src 0 pwl(0 0 50n {vdd})
-rdda vdda_src vdda 0.5
+vsupply vdda_src 0 pwl(0 0 50n {vdd})
+rdda vdda_src vdda_board 0.5
+
+* the chip's decoupling on VDDA, outside the macro. With none, the supply node had no capacitance behind 0.5 ohm and
+* runs stopped on "trouble with node vdda" as ROW fell. vdda is the 0 V source at the macro's pin, so i(vdda) reads
+* the macro's own current, not the smoothed current of the source
+cdecouple vdda_board 0 100p
+vdda vdda vdda_board 0
 vddl vddl_src 0 pwl(0 0 50n {vddl})
 rddl vddl_src vddl 0.5
 
