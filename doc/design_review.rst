@@ -210,3 +210,42 @@ open, the fix is not built yet and the finding stands.
        PMOS stayed off while its plate rose. With both changes the top bench reads 3.506 V there and 3.495 V at
        ff_hot (doc/notes/doubler-plate-peak.md). The layout draws both.
      - The top bench's row device_voltage (README).
+   * - E1
+     - PD asserted from regulation opened the divider's foot while VBOOST was charged, so the taps left their ratio
+       and came back over microseconds after the release. A 300 ns PD at ff_hot gave READY 2.2% low, and a release
+       after the top bench's tail left the loop near 3.22 V.
+     - critical
+     - The foot's gate is a NAND of PD and a VBOOST sense inverter on VDDA (pdsw), so the foot opens only once the
+       discharge switch has taken VBOOST below about VDDA / 2, and a short PD leaves the divider closed. The cycle
+       bench drives a 300 ns PD from regulation and a PD released 0.5 us after the foot opens, each followed by a
+       wake-up and a row. On the unchanged pdsw it read READY 1.87% and 2.01% low after the short PD and 1.85% and
+       2.26% after the long one at tt and ff_hot, with the lowest output 3.194 and 3.193 V. With the foot held it
+       reads at most 0.39%, and the lowest output is 3.275 V or more at the three corners
+       (doc/notes/divider-foot-pd.md). The pd bench enters power-down from a charged VBOOST.
+     - The cycle bench's rows at tt, ss_cold and ff_hot; pd_current at ff_hot.
+   * - E6
+     - With VDDL arriving after the PD release, lgate released RSTN before VDDLS was up, so the sequencer's
+       flip-flops powered up with no reset, and EN pulsed to 1.79 V at tt as VDDL arrived.
+     - medium
+     - A skewed HV inverter on VDDA senses VDDLS (trip 0.50 to 0.70 V over the corners and crossings), keeps the
+       release RC discharged and cuts its charging path while VDDLS is low, so RST stays high and RSTNL low from the
+       first millivolts of VDDLS. The wake_late bench ramps VDDL 1 us after the PD release: RSTNL over VDDLS at 90%
+       of VDDL read 0.996 at tt before and reads at most 0.0007 at the three corners after
+       (doc/notes/lgate-supply-order.md).
+     - The wake_late bench's rows (reset at VDDLS valid, READY after the first skip and its count, READY and EN
+       before their edges) at tt, ss_cold and ff_hot; wake and pd benches.
+   * - E5
+     - Runs stopped on a timestep too small as the comparator's output switched in regulation (three mismatch runs
+       of CI), as clkgen_arm's latch resolved in the supply ramp, and with "trouble with node vdda" as ROW fell and
+       in the avg run.
+     - high (numerics)
+     - Wire loads estimated as a drawn cell would have them (3 fF, 4 fF on the comparator's output stages) on every
+       inner node of the comparator, clkgen_arm, clkgen_latch, clkgen_tff and clkgen_dffs. A run that keeps every
+       timepoint up to 30 ns showed the arm's latch, resolving with no capacitance in the supply ramp, as the
+       cause of the early stop. The bench's VDDA has the chip's 100 pF of decoupling, and the macro's current is
+       read at its pin; the cause inside the VDDA stop was not taken apart. The comparator's delay for 5 mV is now
+       20.5 ns at tt and 23.8 ns at ss_cold, over the 20 ns budget, and the controller still counts firings on
+       PUMP, because counting on LPUMP put the row on a pump packet and made the bench easier; both are listed in
+       signoff/pending (doc/notes/bench-stalls.md).
+     - The clean-clone CI of commit 6861ccd: every top run, all twelve mismatch samples and the avg run finish, and
+       ripple_low_mc, ripple_peak_mc and avg_current (20.81 uA) are met.

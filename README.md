@@ -28,56 +28,73 @@ pulse. A sequencer gates the pump clock after power-down release and raises READ
 
 Every figure below comes from the schematic netlists of the leaf cells, except the doubler, which is its drawn
 layout as Magic extracts it (devices, wiring capacitance and coupling; `layout/doubler.tcl`), with the fingers of
-each device joined as in the schematic (`layout/merge_fingers.py`). Every analog block is transistors. In the top
-and avg benches the sequencer runs as its synthesised gate netlist on the kit's Verilog cell models under d_cosim
-(Icarus), with the shifters and lgate as transistors on both sides; the wake and pd benches run its netlist of kit
-cells as transistors. Runs: `bash .ci/run` on a clean clone of commit 81db463 (`signoff run
-signoff/benlift.toml`), whose circuit, benches and settings are those of this commit. Single-threaded ngspice runs,
-fixed seeds. The mismatch column holds the nine of the twelve samples whose top run finished (below).
+each device joined as in the schematic (`layout/merge_fingers.py`). Every analog block is transistors. In the top,
+avg and cycle benches the sequencer runs as its synthesised gate netlist on the kit's Verilog cell models under
+d_cosim (Icarus), with the shifters and lgate as transistors on both sides; the wake, wake_late and pd benches run
+its netlist of kit cells as transistors. Runs: `bash .ci/run` on a clean clone of commit 6861ccd (`signoff run
+signoff/benlift.toml`), whose circuit and benches are those of this commit. Single-threaded ngspice runs, fixed
+seeds. Every one of the twelve mismatch runs finished.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Mismatch, 4 samples a corner |
 |---|---|---|---|---|---|
-| Reset node error after the pulse (mV) | at most 20 | 2.07 | 1.93 | 2.25 | greatest 2.30 (ff_hot sample 3) |
-| PD release to READY (us) | at most 5 (2 at tt, stretch) | 2.46 | 3.66 | 2.01 | greatest 3.81 (ss_cold sample 3) |
-| Output at READY against its level (%) | at most 2 | 0.22 | 0.01 | 0.04 | greatest 0.36 (ff_hot sample 1) |
-| Regulated level (V) | | 3.317 | 3.314 | 3.323 | |
-| Droop per row reset (mV) | at most 100 | 35.6 | 30.3 | 44.6 | greatest 46.4 (ff_hot sample 4) |
-| Row edge to within 20 mV of the level (ns) | at most 300 | 44 | 84 | 42 | greatest 97 (ss_cold sample 1) |
-| Output lower edge after READY (V) | at least 3.2 | 3.282 | 3.284 | 3.278 | least 3.266 (tt sample 2) |
-| Output peak from PD release (V) | at most 3.6 | 3.334 | 3.322 | 3.343 | greatest 3.349 (ff_hot sample 1) |
-| Comparator bias at EN over its final value | at least 0.9 | 1.05 | 1.02 | 1.10 | |
-| READY excursion before its edge, supply ramp included (V) | within 0.2 (own row) | 0.116 | 0.094 | 0.074 | |
+| Reset node error after the pulse (mV) | at most 20 | 2.06 | 1.92 | 2.25 | greatest 2.31 (ff_hot sample 1) |
+| PD release to READY (us) | at most 5 (2 at tt, stretch) | 2.46 | 3.66 | 2.06 | greatest 3.81 (ss_cold sample 1) |
+| Output at READY against its level (%) | at most 2 | 0.16 | 0.03 | 0.44 | greatest 0.59 (ff_hot sample 4) |
+| Regulated level (V) | | 3.319 | 3.314 | 3.321 | |
+| Droop per row reset (mV) | at most 100 | 38.4 | 31.2 | 43.9 | greatest 45.8 (ff_hot sample 1) |
+| Row edge to within 20 mV of the level (ns) | at most 300 | 40 | 79 | 48 | greatest 111 (ss_cold sample 1) |
+| Output lower edge after READY (V) | at least 3.2 | 3.280 | 3.283 | 3.277 | least 3.262 (ff_hot sample 2) |
+| Output peak from PD release (V) | at most 3.6 | 3.333 | 3.323 | 3.347 | greatest 3.349 (ff_hot sample 1) |
+| Comparator bias at EN over its final value | at least 0.9 | 1.05 | 1.01 | 1.10 | |
+| READY excursion before its edge, supply ramp included (V) | within 0.2 (own row) | 0.085 | 0.097 | 0.111 | |
 | The same on the wake bench (V) | within 0.2 (own row) | 0.052 | 0.056 | 0.044 | |
-| Largest voltage between two terminals of any of the 519 devices (V) | at most 3.6 (own row) | 3.426 | 3.376 | 3.497 | greatest 3.499 (ff_hot sample 3) |
-| Lowest node of the macro (V) | at least -0.3 (own row) | -0.219 | -0.238 | -0.184 | least -0.260 (ss_cold sample 3) |
-| Peak VDDA current, PD release to PD asserted (mA) | | 5.74 | 4.61 | 6.70 | |
-| Largest rate of change of the VDDA current over 100 ps, same window (mA/ns) | | 6.6 | 6.1 | 7.4 | |
-| Peak VDDA current, READY to PD's edge (mA) | | 0.46 | 0.38 | 0.72 | |
-| Largest rate of change over 100 ps, READY to PD's edge (mA/ns) | at most 10 (own row) | 1.2 | 0.9 | 1.4 | |
+| Largest voltage between two terminals of any of the 527 devices (V) | at most 3.6 (own row) | 3.427 | 3.376 | 3.495 | greatest 3.499 (ff_hot sample 3) |
+| Lowest node of the macro (V) | at least -0.3 (own row) | -0.195 | -0.236 | -0.194 | least -0.240 (ss_cold sample 4) |
+| Peak VDDA pin current, PD release to PD asserted (mA) | | 5.74 | 4.62 | 6.70 | |
+| Largest rate of change of the VDDA pin current over 100 ps, same window (mA/ns) | | 6.8 | 6.0 | 7.3 | |
+| Peak VDDA pin current, READY to PD's edge (mA) | | 0.47 | 0.38 | 0.72 | |
+| Largest rate of change over 100 ps, READY to PD's edge (mA/ns) | at most 10 (own row) | 1.4 | 0.9 | 1.4 | |
 | PD asserted to VBOOST below 0.1 V (us) | at most 5 (own row) | 0.90 | 1.11 | 0.77 | |
 | READY and ROWG at the end of the tail (V) | within 0.1 (own rows) | 0.000, -0.000 | 0.000, -0.000 | 0.000, -0.000 | |
-| Lowest node from PD asserted (V) | at least -0.3 (own row) | -0.219 | -0.219 | -0.184 | |
+| Lowest node from PD asserted (V) | at least -0.3 (own row) | -0.172 | -0.209 | -0.194 | |
 | PD release to READY, kit-cell sequencer alone (us) | at most 5 (own row) | 1.36 | 1.36 | 1.36 | |
-| Power-down current over a row period, both supplies (nA) | at most 50 at ff_hot | | | 7.96 | |
-| Average current over a row period (uA) | at most 40 at tt | no figure (below) | | | |
+| Power-down current over a row period, both supplies, entered from a charged VBOOST (nA) | at most 50 at ff_hot | | | 8.69 | |
+| Average current over a row period (uA) | at most 40 at tt | 20.81 | | | |
 | Reset noise on the far node, an estimate from .noise (uV rms) | at most 75 (stretch) | 65.3 | | | |
 
-Every locked row that has a bench is met at the three corners on the extracted doubler, except where a run gave no
-figure. Three of the twelve mismatch runs of the top bench stop on a timestep too small, at tt sample 1 (3.572 us),
-tt sample 3 (4.701 us) and ff_hot sample 2 (5.942 us), each while the comparator's output switches in regulation,
-and the avg run stops at 12.30 us ("trouble with node vdda"), so ripple_low_mc, ripple_peak_mc and avg_current are
-listed in `signoff/pending`. The cause is not found (doc/notes/bench-cosim-clock-hold.md, doc/notes/bench-cpu.md).
-Every row of the project's own is met. The wake-up stretch row (2 us at tt) is missed at 2.46 us. `signoff/pending`
-lists what is not built: the model, the sequencer's logic bench and flow, and the model's and the logic's planted
-faults, with the stopped runs and the CPU targets that are not met.
+The cycle bench asserts PD from regulation twice, for 300 ns and until the divider's foot has opened (released
+0.5 us after that), and judges each wake-up as the specification judges the wake from cold, with a row reset in the
+2 us after READY (doc/notes/divider-foot-pd.md). The wake_late bench brings VDDL up 1 us after the PD release
+(doc/notes/lgate-supply-order.md). Both are rows of the project's own.
+
+| Figure (own rows) | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| PD release to READY after a 300 ns PD (us) | at most 5 | 1.89 | 2.84 | 1.74 |
+| PD release to READY after the full discharge (us) | at most 5 | 2.39 | 3.42 | 2.00 |
+| Output at READY against the level before the 300 ns PD (%) | at most 2 | 0.07 | 0.21 | 0.06 |
+| Output at READY against the level before the full discharge (%) | at most 2 | 0.12 | 0.33 | 0.05 |
+| Lowest output over 2 us after READY, row included, 300 ns PD (V) | at least 3.2 | 3.294 | 3.284 | 3.281 |
+| Lowest output over 2 us after READY, row included, full discharge (V) | at least 3.2 | 3.289 | 3.275 | 3.285 |
+| RSTNL over VDDLS as VDDLS passes 90% of VDDL, VDDL late | at most 0.1 | 0.0007 | 0.0004 | 0.0003 |
+| READY after the first skip and its count, VDDL late (ns) | at least 0 | 2.1 | 3.6 | 1.5 |
+| READY excursion before its edge, VDDL late (V) | within 0.2 | 0.057 | 0.072 | 0.043 |
+| EN before its edge, VDDL late (V) | at most 0.2 | 0.034 | 0.037 | 0.030 |
+
+Every locked row that has a bench is met at the three corners and over the twelve mismatch samples on the extracted
+doubler, and every row of the project's own is met. Every run of CI finished: the regenerative cells carry wire
+loads estimated as a drawn cell would have them, and the bench's VDDA has the chip's 100 pF of decoupling behind its
+0.5 ohm, with the macro's current read at its pin (doc/notes/bench-stalls.md). The wake-up stretch row (2 us at tt)
+is missed at 2.46 us. `signoff/pending` lists what is not built: the model, the sequencer's logic bench and flow,
+and the model's and the logic's planted faults, with the bench controller's firing count, the comparator's delay
+against its 20 ns budget and the CPU target that is not met.
 
 The largest device voltage is taken over every device of the macro, and the lowest node over every node, from PD
-release to the end of the power-down tail. The fine top plate peaks when its bottom plate rises: it is 3.497 V at
+release to the end of the power-down tail. The fine top plate peaks when its bottom plate rises: it is 3.495 V at
 ff_hot and 3.504 V at the crossing of ss with 1.89 V and -20 C, with the fine output PMOS at 21 um and the fine
 drivers matched as extracted (doc/notes/doubler-plate-peak.md). The top plates are precharged from PD release, so
 none goes below VSS at wake-up (doc/notes/doubler-precharge.md).
 
-The rate of change of the VDDA current over the whole on-time, 6 to 7 mA/ns, is PD's release, whose edge reaches the
+The rate of change of the VDDA current over the whole on-time, 6 to 7.5 mA/ns, is PD's release, whose edge reaches the
 gates of the four plate drivers' PD headers directly, before READY and while no column resets. From READY on, with
 the plates switching in about 1 ns, it stays under 1.5 mA/ns (doc/notes/plate-edge-slew.md). It is taken over
 100 ps, since steps of a fraction of a picosecond made solver noise read as up to 21 mA/ns in earlier runs.
@@ -116,20 +133,20 @@ The schematic carries no estimate on the plates, so the top plates gain these ca
 
 ### Simulation cost
 
-In the clean-clone CI run of commit 9b11b71 (`bash .ci/run`, the same circuit, benches and figures as the CI run of
-81db463 above, nothing else running on the 8-core machine) one top run took 370 CPU seconds at tt, 463 s at ss_cold
-and 341 s at ff_hot (the mismatch samples that finished up to 476 s), and the avg run 654 s before it stopped. In the
-CI run of commit b5faadb the same top runs took 322, 436 and 293 s, and in that of commit 72d40e1, on the schematic
-doubler, 799, 927 and 747 s. The whole `.ci/run` of 9b11b71 took 23.3 minutes of wall time, with a CPU sum of 126.8
-minutes (7,562 s user and 43 s system time of `.ci/run` and all its children, from `/usr/bin/time`), against 253
-minutes at 72d40e1; on a 2-core machine that is about 65 minutes of wall time. The sum is under 150 minutes, but a
-top run is over 6 minutes at every corner and the avg run over 10, so both stay in `signoff/pending`. Device
-evaluation is 81% of a run and clkgen holds 322 of the 519 MOS; the settings that would save 6 to 10% each move
-recover_ns, vmax_v or t_ready_us by more than the agreement tolerance (doc/notes/bench-cpu.md).
+In the clean-clone CI run of commit 6861ccd (`CI=true bash .ci/run` with an empty HOME under `/usr/bin/time`,
+nothing else running on the 8-core AMD EPYC machine) one top run took 272 to 304 CPU seconds at tt, 349 to 381 s at
+ss_cold and 250 to 274 s at ff_hot, nominal and mismatch samples together, the avg run 577 s, and the cycle bench
+538 s at tt, 813 s at ss_cold and 434 s at ff_hot. The whole `.ci/run` took 25.6 minutes of
+wall time, with a CPU sum of 143.7 minutes (8,577 s user and 43 s system time of `.ci/run` and all its children);
+on a 2-core machine that is about 72 minutes of wall time. Machines of this kind differ up to twice in speed. The
+sum is under 150 minutes and the avg run under 10, but a top run at ss_cold is over 6 minutes, so that target stays in
+`signoff/pending`. The earlier CI of commit 9b11b71 took 23.3 minutes and 126.8 CPU minutes, with top runs of 341 to
+476 s. Device evaluation is about 80% of a run; the settings that would save 6 to 10% each move recover_ns, vmax_v or
+t_ready_us by more than the agreement tolerance (doc/notes/bench-cpu.md).
 
 ![Top bench at tt](doc/top_tt.png)
 
-The plot shows the top bench at tt (its run in the CI of commit 81db463, made by `doc/plot_top.py` from its
+The plot shows the top bench at tt (its run in the CI of commit 6861ccd, made by `doc/plot_top.py` from its
 waveforms): VBOOST from power-down
 release through READY, the row reset and the power-down tail, the row gate line and the far integration node, and
 READY.
@@ -166,6 +183,11 @@ stops the coarse pair and moves the comparator to the final tap (trip 3.30 V), a
 after that. READY rises about 11 cycles after the fine pair's first skip (the count of 8, the two-flop synchroniser on LPUMP and clkgen's decision latch), and a run of fired decisions restarts the count.
 The sequencer's clock stops once READY is high. A ROW rising edge forces a decision, so the pump starts to replace
 the row charge before the comparator sees the droop.
+
+The macro is duty-cycled, and PD may be asserted from regulation and released at any time. The discharge switch
+takes VBOOST to VSS in about 1 us, and the divider's foot opens only once VBOOST is below about VDDA / 2, so a short
+power-down leaves the divider closed and its taps at their ratio, and every release wakes as from cold
+(doc/notes/divider-foot-pd.md).
 
 ## Layout of the repository
 

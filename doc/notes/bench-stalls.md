@@ -7,8 +7,9 @@ doubler, whose smallest nodes (two or three minimum HV devices, for example x1_p
 extract at 3.7 to 5.7 fF of wiring. clkgen_phase has no feedback and gets none. The level shifters of lsup and
 rowdrv are cross-coupled too and have no wire loads yet.
 
-The work was not finished: one of the twelve mismatch runs still stops, and the VDDA stop is not explained. The
-state of each case is below.
+The wire loads alone left one of the twelve mismatch runs stopping (tt sample 4, with the controller on LPUMP), and
+the VDDA stop is not explained. With the chip's decoupling on the bench's VDDA as well (last section), every run of
+CI finishes. The state of each case is below.
 
 ## Comparator delay
 
@@ -104,3 +105,29 @@ before), so the packet overlaps the row's draw. VBOOST at the row edge is the sa
 under the level at tt), but the minimum during the pulse is 5.9 mV higher at tt. At ff_hot the droop reads 19.1 mV
 against 44.6 mV in CI of commit 81db463, and recover_ns reads 0. The bench then no longer takes the row at its worst
 phase, so the LPUMP controller is kept off main. t_ready_us at ss_cold moves by exactly one clock cycle.
+
+## Chip decoupling on the bench's VDDA
+
+The bench's VDDA now has 100 pF to VSS behind its 0.5 ohm, standing for the chip's own decoupling outside the macro,
+and a 0 V source named vdda at the macro's pin, so every VDDA current figure (vdda_slew, the peaks, the avg charge)
+reads the macro's own current and not the smoothed current of the source. The ROW-fall stop of sample 110004 and the
+avg stop both named this node, and 100 pF there let 110004 and 110009 finish in the design review's runs. The cause
+inside that node's stop was not taken apart with a change that keeps the timepoints, so the capacitance is a bench
+fix that stands for real decoupling, not a found cause.
+
+With the wire loads and the decoupling (the bench controller still on PUMP), the clean-clone CI of commit 6861ccd
+finished every run: the three nominal top runs, all twelve mismatch samples (tt sample 4 included), the avg run
+(20.81 uA at tt), the cycle bench and the wake benches. A top run there took 272 to 304 CPU seconds at tt, 349 to
+381 s at ss_cold and 250 to 274 s at ff_hot, against 341 to 476 s in the CI of commit 9b11b71.
+
+| Figure, top bench | tt before | tt CI 6861ccd | ss_cold before | ss_cold CI 6861ccd | Tolerance |
+|---|---|---|---|---|---|
+| reset_err_mv | 2.069 | 2.064 | 1.927 | 1.922 | 1 mV |
+| vmin_v | 3.2818 | 3.2805 | 3.2840 | 3.2830 | 2 mV |
+| vmax_v | 3.3340 | 3.3335 | 3.3220 | 3.3230 | 2 mV |
+| recover_ns | 43.7 | 40.0 | 84.4 | 79.5 | 5 ns |
+| t_ready_us | 2.459 | 2.459 | 3.660 | 3.660 | one clock cycle |
+
+"Before" is the CI of commit 81db463. Every figure agrees within its tolerance. The circuit in the second column
+also has the divider's foot held closed until VBOOST is discharged and lgate's VDDLS detector, which act only at
+power-down and release.
