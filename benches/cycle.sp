@@ -6,7 +6,7 @@ benlift cycle: power-down asserted from regulation and released, a 300 ns pulse 
 * rise 1: the wake from cold, then 1 us of regulation and a 300 ns PD pulse
 * rise 2: a row 1 us after READY, then PD 2 us after READY, held until the divider's foot opens and released 0.5 us
 * later, the worst moment for a foot that opens at a VBOOST threshold
-* rise 3: a row 1 us after READY, and the end of the run 2 us after READY
+* rise 3: a row 1 us after READY, and the end of the run 2.1 us after READY, so the 2 us window closes inside the run
 ahigh high_d tie_high
 .model tie_high d_pullup
 .model count_ff d_dff(clk_delay=1n set_delay=1n reset_delay=1n)
@@ -19,6 +19,7 @@ acount3 ready2_d ready_d NULL NULL ready3_d NULL count_ff
 .model after_1u5 d_buffer(rise_delay=1.5u fall_delay=1n)
 .model after_2u d_buffer(rise_delay=2u fall_delay=1n)
 .model after_0u5 d_buffer(rise_delay=0.5u fall_delay=1n)
+.model after_2u1 d_buffer(rise_delay=2.1u fall_delay=1n)
 .model gate_and d_and(rise_delay=1n fall_delay=1n)
 .model gate_or d_or(rise_delay=1n fall_delay=1n)
 .model gate_not d_inverter(rise_delay=1n fall_delay=1n)
@@ -55,7 +56,7 @@ arow3 [row3_on_d row3_offn_d] row3_d gate_and
 arow [row2_d row3_d] row_d gate_or
 
 * end of the run
-aend ready3_d end_d after_2u
+aend ready3_d end_d after_2u1
 adone [end_d] [finish] mark_dac
 .model mark_dac dac_bridge(out_low=0 out_high=1 t_rise=1n t_fall=1n)
 

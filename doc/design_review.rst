@@ -216,7 +216,7 @@ open, the fix is not built yet and the finding stands.
        after the top bench's tail left the loop near 3.22 V.
      - critical
      - The foot's gate is a NAND of PD and a VBOOST sense inverter on VDDA (pdsw), so the foot opens only once the
-       discharge switch has taken VBOOST below about VDDA / 2, and a short PD leaves the divider closed. The cycle
+       discharge switch has taken VBOOST below 0.80 to 0.86 V, and a short PD leaves the divider closed. The cycle
        bench drives a 300 ns PD from regulation and a PD released 0.5 us after the foot opens, each followed by a
        wake-up and a row. On the unchanged pdsw it read READY 1.87% and 2.01% low after the short PD and 1.85% and
        2.26% after the long one at tt and ff_hot, with the lowest output 3.194 and 3.193 V. With the foot held it

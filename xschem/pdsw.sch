@@ -20,7 +20,7 @@ C {lab_pin.sym} -20 200 0 0 {name=l10 sig_type=std_logic lab=VBOOST}
 C {lab_pin.sym} 20 170 0 1 {name=l11 sig_type=std_logic lab=vblow}
 C {lab_pin.sym} 20 230 0 1 {name=l12 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 200 0 1 {name=l13 sig_type=std_logic lab=VSS}
-T {trips near vdda / 2; l 0.6: sees vboost} 70 190 0 0 0.2 0.2 {}
+T {foot opens below 0.80 to 0.86 v of vboost over the corners; l 0.6: sees vboost} 70 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 400 0 0 {name=MFPA l=0.4u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 400 0 0 {name=l22 sig_type=std_logic lab=PD}
 C {lab_pin.sym} 20 370 0 1 {name=l23 sig_type=std_logic lab=VDDA}
@@ -47,7 +47,7 @@ C {lab_pin.sym} 400 0 0 0 {name=l14 sig_type=std_logic lab=foot}
 C {lab_pin.sym} 440 -30 0 1 {name=l15 sig_type=std_logic lab=DIVB}
 C {lab_pin.sym} 440 30 0 1 {name=l16 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 440 0 0 1 {name=l17 sig_type=std_logic lab=VSS}
-T {140 ohm, 0.02% of ratio; l 0.6: sees vboost. opens only once vboost is below about vdda / 2, so a short pd leaves the taps at their ratio} 490 -10 0 0 0.2 0.2 {}
+T {140 ohm, 0.02% of ratio; l 0.6: sees vboost. opens only once vboost is below about 0.8 v, so a short pd leaves the taps at their ratio} 490 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 420 200 0 0 {name=MDIS l=1u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 400 200 0 0 {name=l18 sig_type=std_logic lab=PD}
 C {lab_pin.sym} 440 170 0 1 {name=l19 sig_type=std_logic lab=VBOOST}

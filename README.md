@@ -185,7 +185,7 @@ The sequencer's clock stops once READY is high. A ROW rising edge forces a decis
 the row charge before the comparator sees the droop.
 
 The macro is duty-cycled, and PD may be asserted from regulation and released at any time. The discharge switch
-takes VBOOST to VSS in about 1 us, and the divider's foot opens only once VBOOST is below about VDDA / 2, so a short
+takes VBOOST to VSS in about 1 us, and the divider's foot opens only once VBOOST is below about 0.8 V, so a short
 power-down leaves the divider closed and its taps at their ratio, and every release wakes as from cold
 (doc/notes/divider-foot-pd.md).
 

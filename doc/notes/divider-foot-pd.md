@@ -1,7 +1,7 @@
 # Divider foot across power-down
 
 The divider's foot switch XMDIV is now driven by a NAND of PD and a VBOOST sense inverter (pdsw, XMSP and XMSN on
-VDDA with VBOOST at their gates). The foot stays closed while PD is high and VBOOST is above about VDDA / 2, and opens
+VDDA with VBOOST at their gates). The foot stays closed while PD is high and VBOOST is above 0.80 to 0.86 V (a scratch DC sweep of pdsw at tt, ss and ff, -20 and 85 C), and opens
 only once the discharge switch has taken VBOOST below that. In steady power-down the divider is open, as before. A
 short power-down leaves it closed, so the taps follow VBOOST down and up at their ratio.
 
@@ -27,7 +27,7 @@ with VBOOST still at 0.8 to 1.1 V.
 ## Why the threshold is safe
 
 Once the foot is open, the taps still follow fast changes of VBOOST through the compensation capacitors, whose ratio
-matches the resistors'. When the foot opens at about 0.9 V, the switch takes VBOOST the rest of the way to 0 V within
+matches the resistors'. When the foot opens at about 0.8 V, the switch takes VBOOST the rest of the way to 0 V within
 a few hundred nanoseconds, and the taps go down with it at their ratio. Only the slow drift of FBH toward VBOOST
 remains, and VBOOST is then near 0 V. The worst release is therefore shortly after the foot opens, which the cycle
 bench takes 0.5 us after that instant as read from the same run. FBH was 17 to 19 mV there, with VBOOST at 14 to
@@ -37,7 +37,7 @@ bench takes 0.5 us after that instant as read from the same run. FBH was 17 to 1
 
 `benches/cycle.sp` wakes the macro from cold, holds it in regulation for 1 us, asserts PD for 300 ns and releases it.
 After the second READY it issues a row 1 us later and asserts PD again 2 us after READY, holding it until the foot
-opens and releasing it 0.5 us later. After the third READY it issues a row and ends 2 us later. Its rows are the
+opens and releasing it 0.5 us later. After the third READY it issues a row and ends 2.1 us later. Its rows are the
 wake-up time and the READY level for each release, and the lowest output over the 2 us after each READY. A start from
 a regulated state set by `.ic` was not used: the phase flip-flops of clkgen and the four top plates would have to be
 set consistently with it, and a wrong guess drains VBOOST through the doubler.
