@@ -32,7 +32,8 @@ each device joined as in the schematic (`layout/merge_fingers.py`). Every analog
 avg and cycle benches the sequencer runs as its synthesised gate netlist on the kit's Verilog cell models under
 d_cosim (Icarus), with the shifters and lgate as transistors on both sides; the wake, wake_late and pd benches run
 its netlist of kit cells as transistors. Runs: `bash .ci/run` on a clean clone of commit 6861ccd (`signoff run
-signoff/benlift.toml`), whose circuit and benches are those of this commit. Single-threaded ngspice runs, fixed
+signoff/benlift.toml`); the clean-clone CI of commit 9766814, whose circuit and benches are those of this commit
+(the cycle bench runs 0.1 us longer), gave an identical table of figures. Single-threaded ngspice runs, fixed
 seeds. Every one of the twelve mismatch runs finished.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Mismatch, 4 samples a corner |
@@ -138,7 +139,8 @@ nothing else running on the 8-core AMD EPYC machine) one top run took 272 to 304
 ss_cold and 250 to 274 s at ff_hot, nominal and mismatch samples together, the avg run 577 s, and the cycle bench
 538 s at tt, 813 s at ss_cold and 434 s at ff_hot. The whole `.ci/run` took 25.6 minutes of
 wall time, with a CPU sum of 143.7 minutes (8,577 s user and 43 s system time of `.ci/run` and all its children);
-on a 2-core machine that is about 72 minutes of wall time. Machines of this kind differ up to twice in speed. The
+on a 2-core machine that is about 72 minutes of wall time. The clean-clone CI of commit 9766814 took 24.6 minutes
+and 141.1 CPU minutes (8,427 s user and 40 s system time) on the same machine. Machines of this kind differ up to twice in speed. The
 sum is under 150 minutes and the avg run under 10, but a top run at ss_cold is over 6 minutes, so that target stays in
 `signoff/pending`. The earlier CI of commit 9b11b71 took 23.3 minutes and 126.8 CPU minutes, with top runs of 341 to
 476 s. Device evaluation is about 80% of a run; the settings that would save 6 to 10% each move recover_ns, vmax_v or
