@@ -10,7 +10,7 @@ SEQ := build/seq/benlift_seq.spice
 COSIM := build/seq/benlift_seq_cosim.vvp
 KIT_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 
-.PHONY: all deps netlists seq layout test logic-test top spread crossings clean
+.PHONY: all deps netlists seq layout test logic-test top spread crossings wake-slow-hot clean
 
 all: netlists seq layout build/top_save.spice
 
@@ -45,7 +45,7 @@ layout: build/layout/doubler.gds build/extracted/doubler_nf.spice
 
 # Magic's extraction (signoff extract), with the fingers of each device joined as in the schematic: the netlist that
 # the macro's benches simulate for the doubler
-build/extracted/doubler_nf.spice: build/layout/doubler.gds layout/merge_fingers.py
+build/extracted/doubler_nf.spice: build/layout/doubler.gds layout/merge_fingers.py build/xschem/doubler.spice
 	signoff extract signoff/doubler.toml doubler >build/extract.log 2>&1 || { cat build/extract.log; exit 1; }
 	$(PYTHON) layout/merge_fingers.py build/extracted/doubler.spice >$@.tmp && mv $@.tmp $@
 
@@ -89,6 +89,16 @@ crossings: netlists seq
 	  echo "$$bench $$corner"; done; done | xargs -P $(CROSS_JOBS) -n 2 sh -c \
 	  'signoff sim crossings/crossings.toml $$0 --corner $$1 --samples 0 -j 1 --out build/crossings/$$0-$$1 >build/crossings/$$0-$$1.txt 2>&1; true'
 	$(PYTHON) doc/crossings.py build/crossings crossings/crossings.toml doc/crossings.md "$(CROSS_BENCHES)" "$(CROSS_CORNERS)"
+
+# wake-up of the whole macro over ten mismatch samples at ss, 1.71 V, 85 C, outside CI
+WAKE_CORNER := ss_lovdd_hot
+WAKE_SAMPLES := 10
+WAKE_JOBS := 3
+wake-slow-hot: all
+	signoff sim crossings/crossings.toml top --corner $(WAKE_CORNER) --samples $(WAKE_SAMPLES) -j $(WAKE_JOBS) \
+	  --out build/wake-slow-hot >build/wake-slow-hot.log 2>&1 || { tail -20 build/wake-slow-hot.log; exit 1; }
+	$(PYTHON) doc/wake_samples.py build/wake-slow-hot $(WAKE_CORNER) doc/wake-slow-hot.md \
+	  "make wake-slow-hot" "$$(git rev-parse --short HEAD)"
 
 clean:
 	rm -rf build
