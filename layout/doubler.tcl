@@ -4,24 +4,24 @@ set devices {
     inv.M1    p   1    0.4   1   pdb   PD      VDDA    VDDA
     inv.M2    n   0.5  0.45  1   pdb   PD      VSS     VSS
 
-    drvf.M1    p   10   0.4   2   pg    IN      VDDA    VDDA
-    drvf.M2    p   10   0.4   2   pg    ngb     VDDA    VDDA
-    drvf.M3    n   0.6  0.45  1   pg    IN      pgx     VSS
-    drvf.M4    n   0.6  0.45  1   pgx   ngb     VSS     VSS
-    drvf.M5    p   1.5  0.4   1   ngx   IN      VDDA    VDDA
-    drvf.M6    p   1.5  0.4   1   ng    pgb     ngx     VDDA
-    drvf.M7    n   4    0.45  1   ng    IN      VSS     VSS
-    drvf.M8    n   4    0.45  1   ng    pgb     VSS     VSS
-    drvf.M9    p   4    0.4   1   ngb   ng      VDDA    VDDA
-    drvf.M10   n   2    0.45  1   ngb   ng      VSS     VSS
-    drvf.M11   p   4    0.4   1   pgb   pg      VDDA    VDDA
-    drvf.M12   n   2    0.45  1   pgb   pg      VSS     VSS
-    drvf.M13   p   80   0.4   8   ph    PD      VDDA    VDDA
-    drvf.M14   p   80   0.4   8   OUT   pg      ph      VDDA
-    drvf.M15   n   28   0.45  4   OUT   ng      nf      VSS
-    drvf.M16   n   28   0.45  4   nf    PDB     VSS     VSS
-    drvf.M17   n   0.5  0.45  1   OUT   PD      VSS     VSS
-    drvf.M18   n   0.5  0.45  1   nf    PD      VSS     VSS
+    drvf.M1   p   15   0.4   2   pg    IN      VDDA    VDDA
+    drvf.M2   p   15   0.4   2   pg    ngb     VDDA    VDDA
+    drvf.M3   n   0.9  0.45  1   pg    IN      pgx     VSS
+    drvf.M4   n   0.9  0.45  1   pgx   ngb     VSS     VSS
+    drvf.M5   p   2.25 0.4   1   ngx   IN      VDDA    VDDA
+    drvf.M6   p   2.25 0.4   1   ng    pgb     ngx     VDDA
+    drvf.M7   n   6    0.45  1   ng    IN      VSS     VSS
+    drvf.M8   n   6    0.45  1   ng    pgb     VSS     VSS
+    drvf.M9   p   6    0.4   1   ngb   ng      VDDA    VDDA
+    drvf.M10  n   3    0.45  1   ngb   ng      VSS     VSS
+    drvf.M11  p   6    0.4   1   pgb   pg      VDDA    VDDA
+    drvf.M12  n   3    0.45  1   pgb   pg      VSS     VSS
+    drvf.M13  p   120  0.4   12  ph    PD      VDDA    VDDA
+    drvf.M14  p   120  0.4   12  OUT   pg      ph      VDDA
+    drvf.M15  n   42   0.45  6   OUT   ng      nf      VSS
+    drvf.M16  n   42   0.45  6   nf    PDB     VSS     VSS
+    drvf.M17  n   0.5  0.45  1   OUT   PD      VSS     VSS
+    drvf.M18  n   0.5  0.45  1   nf    PD      VSS     VSS
 
     drvc.M1   p   15   0.4   2   pg    IN      VDDA    VDDA
     drvc.M2   p   15   0.4   2   pg    ngb     VDDA    VDDA
