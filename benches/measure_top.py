@@ -21,6 +21,7 @@ SLEW_SPAN = 100e-12
 
 MACRO_NETS = ["vdda", "vddl", "0", "vref", "clk", "pd", "row", "rowg", "ready", "vboost"]
 DEVICES = ("sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos")
+PMOS = ("sg13_hv_pmos", "sg13_lv_pmos")
 
 
 class MeasureError(Exception):
@@ -289,8 +290,8 @@ def subcircuits(paths):
     return found
 
 
-def devices(parts, top, instance, nets, prefix=""):
-    """(name, [top-level node of each terminal]) of every MOS under one instance of top."""
+def devices(parts, top, instance, nets, prefix="", models=DEVICES):
+    """(name, [top-level node of each terminal]) of every MOS of the given models under one instance of top."""
     ports, elements = parts[top]
     if len(ports) != len(nets):
         raise MeasureError(f"{instance} connects {len(nets)} nodes to {top}, which has {len(ports)} ports")
@@ -298,10 +299,10 @@ def devices(parts, top, instance, nets, prefix=""):
     path = f"{prefix}{instance}."
     for name, nodes, model in elements:
         mapped = [names.get(node, f"{path}{node}") for node in nodes]
-        if model in DEVICES:
+        if model in models:
             yield f"{path}{name}", mapped
         elif model in parts:
-            yield from devices(parts, model, name, mapped, path)
+            yield from devices(parts, model, name, mapped, path, models)
 
 
 def device_voltage(data, parts, instance, model, nets, every=False):
@@ -343,6 +344,30 @@ def lowest_node(data, parts, instance, model, nets, start=0.0):
     return lowest, where
 
 
+def junction_bias(data, parts, instance, model, nets):
+    """Largest forward bias of a p+ drain or source over its own n-well, the bulk, of any PMOS, with the device and
+    the terminal."""
+    zero = np.zeros_like(data["time"])
+    worst, where = -np.inf, ""
+    for name, nodes in devices(parts, model, instance, nets, models=PMOS):
+        if len(nodes) != 4:
+            raise MeasureError(f"{name}: {len(nodes)} terminals, where a PMOS has drain, gate, source and bulk")
+        waves = []
+        for node in nodes:
+            wave = zero if node in ("0", "gnd") else data.get(f"v({node})")
+            if wave is None:
+                raise MeasureError(f"{name}: node {node} is not among the saved vectors")
+            waves.append(wave)
+        drain, _, source, bulk = waves
+        for terminal, wave in (("drain", drain), ("source", source)):
+            value = float(np.max(wave - bulk))
+            if value > worst:
+                worst, where = value, f"{name} {terminal}"
+    if not where:
+        raise MeasureError("no PMOS in the netlist")
+    return worst, where
+
+
 def main(arguments):
     path = arguments[1] if len(arguments) > 1 else os.path.join(os.environ.get("SIGNOFF_DIR", "."), "top.dat")
     folder = os.path.dirname(os.path.abspath(path))
@@ -364,6 +389,9 @@ def main(arguments):
         lowest, where = lowest_node(nodes, parts, "xdut", "benlift", MACRO_NETS, figures["t_entry_us"] * 1e-6)
         figures["tail_node_min_v"] = lowest
         print(f"lowest node after PD is asserted again {where}")
+        forward, where = junction_bias(nodes, parts, "xdut", "benlift", MACRO_NETS)
+        figures["vjunction_max_v"] = forward
+        print(f"largest junction forward bias on {where}")
     except MeasureError as error:
         print(f"measure_top: {error}", file=sys.stderr)
         return 1

@@ -316,3 +316,57 @@ def test_slew_ignores_a_sub_picosecond_step():
 def test_slew_of_a_window_shorter_than_its_span_fails():
     with pytest.raises(measure_top.MeasureError):
         measure_top.slew(np.array([0.0, 50e-12]), np.array([0.0, 1e-3]))
+
+
+def junction_waves(peak_at, peak):
+    """VBOOST at 3.3 V on the PMOS's n-well, and its low node 3.3 V with one bump to peak at peak_at."""
+    time = np.round(np.arange(0, 9e-6 + 0.5e-9, 0.5e-9), 15)
+    data = {"time": time, "v(vdda)": np.full_like(time, 1.8), "v(vboost)": np.full_like(time, 3.3)}
+    bump = [(max(peak_at - 0.2e-6, 0.0), 3.3), (peak_at, peak), (min(peak_at + 0.2e-6, time[-1]), 3.3)]
+    data["v(xdut.xpair.low)"] = ramp(time, bump)
+    data["v(xdut.xpair.top)"] = np.full_like(time, 1.8)
+    data["v(xdut.xpair.unsaved)"] = np.zeros_like(time)
+    return data
+
+
+def junction_netlist(tmp_path, pmos_line):
+    (tmp_path / "run.sp").write_text((ROOT / "tests/cases/top_run.sp").read_text())
+    cells = (ROOT / "tests/cases/top_cells.spice").read_text()
+    cells = cells.replace("XMP VBOOST VDDA\n+ low VBOOST sg13_hv_pmos w=1u l=0.5u ng=1 m=1", pmos_line)
+    (tmp_path / "cells.spice").write_text(cells)
+    return measure_top.subcircuits([tmp_path / "run.sp", tmp_path / "cells.spice"])
+
+
+def test_junction_known_answer(tmp_path):
+    parts = netlist(tmp_path)
+    forward, where = measure_top.junction_bias(junction_waves(4e-6, 3.72), parts, "xdut", "benlift",
+                                               measure_top.MACRO_NETS)
+    assert where == "xdut.xpair.xmp source"
+    assert forward == pytest.approx(0.42, abs=1e-3)
+
+
+@pytest.mark.parametrize("pmos_line, terminal", [
+    ("XMP VBOOST VDDA low VBOOST sg13_hv_pmos w=1u l=0.5u ng=1 m=1", "source"),
+    ("XMP low VDDA VBOOST VBOOST sg13_hv_pmos w=1u l=0.5u ng=1 m=1", "drain"),
+])
+@pytest.mark.parametrize("peak_at", [0.1e-6, 8.9e-6])
+def test_junction_in_either_terminal_and_at_either_end(tmp_path, pmos_line, terminal, peak_at):
+    parts = junction_netlist(tmp_path, pmos_line)
+    forward, where = measure_top.junction_bias(junction_waves(peak_at, 3.55), parts, "xdut", "benlift",
+                                               measure_top.MACRO_NETS)
+    assert where == f"xdut.xpair.xmp {terminal}"
+    assert forward == pytest.approx(0.25, abs=2e-3)
+
+
+def test_junction_of_a_pmos_with_a_missing_terminal_fails(tmp_path):
+    parts = junction_netlist(tmp_path, "XMP VBOOST VDDA low sg13_hv_pmos w=1u l=0.5u ng=1 m=1")
+    with pytest.raises(measure_top.MeasureError, match="terminals"):
+        measure_top.junction_bias(junction_waves(4e-6, 3.5), parts, "xdut", "benlift", measure_top.MACRO_NETS)
+
+
+def test_junction_with_an_unsaved_node_fails(tmp_path):
+    parts = netlist(tmp_path)
+    data = junction_waves(4e-6, 3.5)
+    del data["v(xdut.xpair.low)"]
+    with pytest.raises(measure_top.MeasureError, match="not among the saved vectors"):
+        measure_top.junction_bias(data, parts, "xdut", "benlift", measure_top.MACRO_NETS)
