@@ -56,14 +56,14 @@ C {lab_pin.sym} 2120 100 0 0 {name=l30 sig_type=std_logic lab=pdb}
 C {lab_pin.sym} 2120 120 0 0 {name=l31 sig_type=std_logic lab=PCB}
 C {lab_pin.sym} 2120 140 0 0 {name=l32 sig_type=std_logic lab=bcb}
 T {coarse plate b} 2140 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 300 320 0 0 {name=CFA model=cap_cmim w=89.5e-6 l=89.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 320 0 0 {name=CFA model=cap_cmim w=73e-6 l=73e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 300 290 0 1 {name=l33 sig_type=std_logic lab=tfa}
 C {lab_pin.sym} 300 350 0 1 {name=l34 sig_type=std_logic lab=bfa}
-T {12 pf flying cap: fine ceiling 3.36 v at 1.71 v, 85 c} 240 370 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 680 320 0 0 {name=CFB model=cap_cmim w=89.5e-6 l=89.5e-6 m=1 spiceprefix=X}
+T {8 pf flying cap} 240 370 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 680 320 0 0 {name=CFB model=cap_cmim w=73e-6 l=73e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 680 290 0 1 {name=l35 sig_type=std_logic lab=tfb}
 C {lab_pin.sym} 680 350 0 1 {name=l36 sig_type=std_logic lab=bfb}
-T {12 pf flying cap: fine ceiling 3.36 v at 1.71 v, 85 c} 620 370 0 0 0.2 0.2 {}
+T {8 pf flying cap} 620 370 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1060 320 0 0 {name=MNFA l=0.6u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1040 320 0 0 {name=l37 sig_type=std_logic lab=tfb}
 C {lab_pin.sym} 1080 290 0 1 {name=l38 sig_type=std_logic lab=tfa}

@@ -87,7 +87,9 @@ loads estimated as a drawn cell would have them, and the bench's VDDA has the ch
 0.5 ohm, with the macro's current read at its pin (doc/notes/bench-stalls.md). The wake-up stretch row (2 us at tt)
 is missed at 2.46 us. `signoff/pending` lists what is not built: the model, the sequencer's logic bench and flow,
 and the model's and the logic's planted faults, with the bench controller's firing count, the comparator's delay
-against its 20 ns budget and the CPU target that is not met.
+against its 20 ns budget and the CPU target that is not met. The junction rows (junction_forward on the top bench,
+doubler_junction on a doubler wake bench: the largest forward bias of a PMOS drain or source over its own n-well, at
+most 0.3 V) are open there too, at 0.65 to 0.72 V, because the bulk switches are not yet sized for the plate edges.
 
 The largest device voltage is taken over every device of the macro, and the lowest node over every node, from PD
 release to the end of the power-down tail. The fine top plate peaks when its bottom plate rises: it is 3.495 V at
