@@ -94,11 +94,12 @@ crossings: netlists seq
 WAKE_CORNER := ss_lovdd_hot
 WAKE_SAMPLES := 10
 WAKE_JOBS := 3
+# the commit is taken before the runs, so a commit made while they run is not credited with them
 wake-slow-hot: all
+	tree=$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ' with uncommitted changes'); \
 	signoff sim crossings/crossings.toml top --corner $(WAKE_CORNER) --samples $(WAKE_SAMPLES) -j $(WAKE_JOBS) \
-	  --out build/wake-slow-hot >build/wake-slow-hot.log 2>&1 || { tail -20 build/wake-slow-hot.log; exit 1; }
-	$(PYTHON) doc/wake_samples.py build/wake-slow-hot $(WAKE_CORNER) doc/wake-slow-hot.md \
-	  "make wake-slow-hot" "$$(git rev-parse --short HEAD)"
+	  --out build/wake-slow-hot >build/wake-slow-hot.log 2>&1 || { tail -20 build/wake-slow-hot.log; exit 1; }; \
+	$(PYTHON) doc/wake_samples.py build/wake-slow-hot $(WAKE_CORNER) doc/wake-slow-hot.md "make wake-slow-hot" "$$tree"
 
 clean:
 	rm -rf build

@@ -14,12 +14,18 @@ LOW_LIMIT = 3.2
 HIGH_LIMIT = 3.6
 
 
-def read_run(log):
+def read_figures(log, names):
+    """The figures among names that a run's log prints as "name = number"."""
     values = {}
     for line in Path(log).read_text().splitlines():
         match = LINE.match(line.strip())
-        if match and match.group(1) in FIGURES:
+        if match and match.group(1) in names:
             values[match.group(1)] = float(match.group(2))
+    return values
+
+
+def read_run(log):
+    values = read_figures(log, FIGURES)
     missing = [name for name in FIGURES if name not in values]
     if missing:
         raise ValueError(f"{log}: no {', '.join(missing)}")

@@ -3,21 +3,17 @@
 
 Writes a generated markdown file from RUNS/spec/top/CORNER_sample_N/post.log.
 """
-import re
 import sys
 from pathlib import Path
 
+from spread import read_figures
+
 FIGURES = ("t_ready_us", "ready_err_pct", "vmin_v", "vjunction_max_v")
-LINE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
 WAKE_TARGET_US = 4.5
 
 
 def read_run(log):
-    values = {}
-    for line in Path(log).read_text().splitlines():
-        match = LINE.match(line.strip())
-        if match and match.group(1) in FIGURES:
-            values[match.group(1)] = float(match.group(2))
+    values = read_figures(log, FIGURES)
     if "t_ready_us" not in values:
         raise ValueError(f"{log}: no t_ready_us")
     return values
