@@ -144,7 +144,16 @@ wall time, with a CPU sum of 143.7 minutes (8,577 s user and 43 s system time of
 on a 2-core machine that is about 72 minutes of wall time. The clean-clone CI of commit 9766814 took 24.6 minutes
 and 141.1 CPU minutes (8,427 s user and 40 s system time) on the same machine. Machines of this kind differ up to twice in speed. The
 sum is under 150 minutes and the avg run under 10, but a top run at ss_cold is over 6 minutes, so that target stays in
-`signoff/pending`. The earlier CI of commit 9b11b71 took 23.3 minutes and 126.8 CPU minutes, with top runs of 341 to
+`signoff/pending`.
+
+The latest clean-clone CI, of commit b6360ef (the same circuit and benches, with the doubler wake bench and the
+junction figure added), took 39.5 minutes of wall time and a CPU sum of 224.9 minutes (13,432 s user and 67 s
+system time) on the same 8-core AMD EPYC machine, with nothing else running, exit 0. Its top runs took 385 to 428 s
+at tt and ff_hot and 497 to 653 s at ss_cold, the avg run 843 s and the cycle runs 648 to 1,210 s, about 1.5 times
+the times above for the same decks. The machine itself was slower that day: the doubler_short run at ss_cold took
+40.3 s at 15:09 and 48.4 s at 20:26 with the machine idle both times. The sum is over the 200 CPU minutes allowed,
+and on a 2-core machine twice as slow the run would take about 225 minutes, over CI's 120, so the CPU row in
+`signoff/pending` carries these figures. The earlier CI of commit 9b11b71 took 23.3 minutes and 126.8 CPU minutes, with top runs of 341 to
 476 s. Device evaluation is about 80% of a run; the settings that would save 6 to 10% each move recover_ns, vmax_v or
 t_ready_us by more than the agreement tolerance (doc/notes/bench-cpu.md).
 
