@@ -15,14 +15,18 @@ xdbl vdda 0 vboost pd pfa pfb pca pcb doubler
 xres vboost 0 cap_cmim w=100e-6 l=100e-6 m=10
 rload vboost 0 1meg
 
-* vboost starts a little under its ceiling, so that it settles within the run
-.ic v(vboost)={2 * vdd - 0.2}
+* every plate and well starts where the phases at t = 0 put it, near the ceiling. Started 0.2 V low with the
+* plates at 0 V, the output was still rising 4 mV per 0.2 us at the end and read 17 mV under the ceiling.
+.ic v(vboost)={2 * vdd - 0.06} v(xdbl.wfa)={2 * vdd - 0.06} v(xdbl.wfb)={2 * vdd - 0.06}
+.ic v(xdbl.tfa)={vdd} v(xdbl.tfb)={2 * vdd - 0.06} v(xdbl.bfb)={vdd}
+.ic v(xdbl.tca)={2 * vdd - 0.06} v(xdbl.bca)={vdd} v(xdbl.tcb)={vdd}
+.ic v(xdbl.wca)={2 * vdd - 0.06} v(xdbl.wcb)={2 * vdd - 0.06}
 
 .control
 save v(vboost)
-tran 0.1n 1.5u 0 0.1n
-meas tran vend avg v(vboost) from=1.3u to=1.5u
-meas tran vmid avg v(vboost) from=1.1u to=1.3u
+tran 0.1n 3u 0 0.1n
+meas tran vend avg v(vboost) from=2.8u to=3u
+meas tran vmid avg v(vboost) from=2.6u to=2.8u
 let ceiling_v = vend
 let drift_mv = (vend - vmid) * 1e3
 print ceiling_v drift_mv
