@@ -344,11 +344,9 @@ def lowest_node(data, parts, instance, model, nets, start=0.0):
     return lowest, where
 
 
-def junction_bias(data, parts, instance, model, nets):
-    """Largest forward bias of a p+ drain or source over its own n-well, the bulk, of any PMOS, with the device and
-    the terminal."""
+def pmos_junctions(data, parts, instance, model, nets):
+    """(device, terminal, node, well, forward bias over time) of the drain and source of every PMOS."""
     zero = np.zeros_like(data["time"])
-    worst, where = -np.inf, ""
     for name, nodes in devices(parts, model, instance, nets, models=PMOS):
         if len(nodes) != 4:
             raise MeasureError(f"{name}: {len(nodes)} terminals, where a PMOS has drain, gate, source and bulk")
@@ -359,16 +357,59 @@ def junction_bias(data, parts, instance, model, nets):
                 raise MeasureError(f"{name}: node {node} is not among the saved vectors")
             waves.append(wave)
         drain, _, source, bulk = waves
-        for terminal, wave in (("drain", drain), ("source", source)):
-            value = float(np.max(wave - bulk))
-            if value > worst:
-                worst, where = value, f"{name} {terminal}"
+        yield name, "drain", nodes[0], nodes[3], drain - bulk
+        yield name, "source", nodes[2], nodes[3], source - bulk
+
+
+def junction_bias(data, parts, instance, model, nets):
+    """Largest forward bias of a p+ drain or source over its own n-well, the bulk, of any PMOS, with the device and
+    the terminal."""
+    worst, where = -np.inf, ""
+    for name, terminal, _, _, forward in pmos_junctions(data, parts, instance, model, nets):
+        value = float(np.max(forward))
+        if value > worst:
+            worst, where = value, f"{name} {terminal}"
     if not where:
         raise MeasureError("no PMOS in the netlist")
     return worst, where
 
 
+def junction_nodes(data, parts, instance, model, nets, count=20):
+    """The count largest forward biases, one for each p+ node and its well: (bias, time, node, well, device and
+    terminal), the largest first."""
+    time = data["time"]
+    found = {}
+    for name, terminal, node, well, forward in pmos_junctions(data, parts, instance, model, nets):
+        index = int(np.argmax(forward))
+        value = float(forward[index])
+        if (node, well) not in found or value > found[(node, well)][0]:
+            found[(node, well)] = (value, float(time[index]), node, well, f"{name} {terminal}")
+    if not found:
+        raise MeasureError("no PMOS in the netlist")
+    return sorted(found.values(), reverse=True)[:count]
+
+
+def print_junctions(folder, count):
+    """Worst p+ nodes over their wells in a top run folder (its run.sp, cells.spice and top_nodes.raw)."""
+    parts = subcircuits([os.path.join(folder, "run.sp"), os.path.join(folder, "cells.spice")])
+    if "benlift" not in parts:
+        raise MeasureError("the run's netlist has no .subckt benlift")
+    nodes = load_raw(os.path.join(folder, "top_nodes.raw"))
+    for value, when, node, well, where in junction_nodes(nodes, parts, "xdut", "benlift", MACRO_NETS, count):
+        print(f"{value:7.3f} V at {when * 1e6:8.4f} us  {node} over {well}  ({where})")
+
+
 def main(arguments):
+    # --junctions [COUNT] FOLDER lists the worst p+ nodes of a finished run and measures nothing else
+    if len(arguments) > 1 and arguments[1] == "--junctions":
+        words = arguments[2:]
+        count = int(words.pop(0)) if len(words) > 1 else 20
+        try:
+            print_junctions(words[0] if words else ".", count)
+        except MeasureError as error:
+            print(f"measure_top: {error}", file=sys.stderr)
+            return 1
+        return 0
     path = arguments[1] if len(arguments) > 1 else os.path.join(os.environ.get("SIGNOFF_DIR", "."), "top.dat")
     folder = os.path.dirname(os.path.abspath(path))
     try:

@@ -370,3 +370,23 @@ def test_junction_with_an_unsaved_node_fails(tmp_path):
     del data["v(xdut.xpair.low)"]
     with pytest.raises(measure_top.MeasureError, match="not among the saved vectors"):
         measure_top.junction_bias(data, parts, "xdut", "benlift", measure_top.MACRO_NETS)
+
+
+def test_junction_list_names_node_well_and_time(tmp_path):
+    parts = junction_netlist(tmp_path, "XMP VBOOST VDDA low VBOOST sg13_hv_pmos w=1u l=0.5u ng=1 m=1\n"
+                                       "XMQ top VDDA VBOOST VBOOST sg13_hv_pmos w=1u l=0.5u ng=1 m=1")
+    listed = measure_top.junction_nodes(junction_waves(4e-6, 3.72), parts, "xdut", "benlift", measure_top.MACRO_NETS)
+    value, when, node, well, where = listed[0]
+    assert (node, well, where) == ("xdut.xpair.low", "vboost", "xdut.xpair.xmp source")
+    assert value == pytest.approx(0.42, abs=1e-3) and when == pytest.approx(4e-6, abs=1e-9)
+    assert [entry[2] for entry in listed] == ["xdut.xpair.low", "vboost", "xdut.xpair.top"]
+
+
+def test_command_lists_junctions(tmp_path):
+    netlist(tmp_path)
+    write_raw(tmp_path / "top_nodes.raw", junction_waves(4e-6, 3.72))
+    done = subprocess.run([sys.executable, str(ROOT / "benches/measure_top.py"), "--junctions", "1", str(tmp_path)],
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    assert done.stdout.split() == ["0.420", "V", "at", "4.0000", "us", "xdut.xpair.low", "over", "vboost",
+                                   "(xdut.xpair.xmp", "source)"]
