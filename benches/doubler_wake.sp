@@ -5,14 +5,15 @@ vdda vdda 0 pwl(0 0 50n {vdd})
 vpd pd_src 0 pwl(0 0 50n {vdd} 200n {vdd} 201n 0)
 rpd pd_src pd 50
 
-* plate phases from 600 ns, 50 ohm and 1 ns edges, a toggle every 25 ns with each pair complementary. In power-down
-* pfb and pcb are high, as clkgen leaves them.
+* plate phases, 50 ohm and 1 ns edges. As clkgen does, every phase is low in power-down and until EN, pfb and pcb
+* rise with EN at 575 ns, and a toggle every 25 ns from 600 ns keeps each pair complementary
+vrun run 0 pwl(0 0 575n 0 576n 1)
 vfine fine 0 pulse(0 1 600n 1n 1n 24n 50n)
 vcoarse coarse 0 pulse(0 1 600n 1n 1n 24n 50n)
-bpfa pfa_src 0 v = v(vdda) * v(fine)
-bpfb pfb_src 0 v = v(vdda) * (1 - v(fine))
-bpca pca_src 0 v = v(vdda) * max(v(coarse), v(stop))
-bpcb pcb_src 0 v = v(vdda) * min(1 - v(coarse), 1 - v(stop))
+bpfa pfa_src 0 v = v(vdda) * v(run) * v(fine)
+bpfb pfb_src 0 v = v(vdda) * v(run) * (1 - v(fine))
+bpca pca_src 0 v = v(vdda) * v(run) * max(v(coarse), v(stop))
+bpcb pcb_src 0 v = v(vdda) * v(run) * min(1 - v(coarse), 1 - v(stop))
 rpfa pfa_src pfa 50
 rpfb pfb_src pfb 50
 rpca pca_src pca 50

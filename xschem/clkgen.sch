@@ -139,8 +139,8 @@ C {clkgen_tff.sym} 1440 760 0 0 {name=x20}
 C {lab_pin.sym} 1360 700 0 0 {name=l97 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 1360 720 0 0 {name=l98 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1360 740 0 0 {name=l99 sig_type=std_logic lab=gr}
-C {lab_pin.sym} 1360 760 0 0 {name=l100 sig_type=std_logic lab=PD}
-C {lab_pin.sym} 1360 780 0 0 {name=l101 sig_type=std_logic lab=pdb}
+C {lab_pin.sym} 1360 760 0 0 {name=l100 sig_type=std_logic lab=stop}
+C {lab_pin.sym} 1360 780 0 0 {name=l101 sig_type=std_logic lab=runl}
 C {lab_pin.sym} 1360 800 0 0 {name=l102 sig_type=std_logic lab=tr}
 C {lab_pin.sym} 1360 820 0 0 {name=l103 sig_type=std_logic lab=trb}
 T {fine, rising edges} 1380 840 0 0 0.2 0.2 {}
@@ -148,8 +148,8 @@ C {clkgen_tff.sym} 1820 760 0 0 {name=x21}
 C {lab_pin.sym} 1740 700 0 0 {name=l104 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 1740 720 0 0 {name=l105 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1740 740 0 0 {name=l106 sig_type=std_logic lab=gf}
-C {lab_pin.sym} 1740 760 0 0 {name=l107 sig_type=std_logic lab=PD}
-C {lab_pin.sym} 1740 780 0 0 {name=l108 sig_type=std_logic lab=pdb}
+C {lab_pin.sym} 1740 760 0 0 {name=l107 sig_type=std_logic lab=stop}
+C {lab_pin.sym} 1740 780 0 0 {name=l108 sig_type=std_logic lab=runl}
 C {lab_pin.sym} 1740 800 0 0 {name=l109 sig_type=std_logic lab=tf}
 C {lab_pin.sym} 1740 820 0 0 {name=l110 sig_type=std_logic lab=tfb}
 T {fine, falling edges} 1760 840 0 0 0.2 0.2 {}
@@ -157,8 +157,8 @@ C {clkgen_tff.sym} 2200 760 0 0 {name=x22}
 C {lab_pin.sym} 2120 700 0 0 {name=l111 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 2120 720 0 0 {name=l112 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2120 740 0 0 {name=l113 sig_type=std_logic lab=gcr}
-C {lab_pin.sym} 2120 760 0 0 {name=l114 sig_type=std_logic lab=PD}
-C {lab_pin.sym} 2120 780 0 0 {name=l115 sig_type=std_logic lab=pdb}
+C {lab_pin.sym} 2120 760 0 0 {name=l114 sig_type=std_logic lab=stop}
+C {lab_pin.sym} 2120 780 0 0 {name=l115 sig_type=std_logic lab=runl}
 C {lab_pin.sym} 2120 800 0 0 {name=l116 sig_type=std_logic lab=tcr}
 C {lab_pin.sym} 2120 820 0 0 {name=l117 sig_type=std_logic lab=tcrb}
 T {coarse, rising edges} 2140 840 0 0 0.2 0.2 {}
@@ -166,8 +166,8 @@ C {clkgen_tff.sym} 300 980 0 0 {name=x23}
 C {lab_pin.sym} 220 920 0 0 {name=l118 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 220 940 0 0 {name=l119 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 220 960 0 0 {name=l120 sig_type=std_logic lab=gcf}
-C {lab_pin.sym} 220 980 0 0 {name=l121 sig_type=std_logic lab=PD}
-C {lab_pin.sym} 220 1000 0 0 {name=l122 sig_type=std_logic lab=pdb}
+C {lab_pin.sym} 220 980 0 0 {name=l121 sig_type=std_logic lab=stop}
+C {lab_pin.sym} 220 1000 0 0 {name=l122 sig_type=std_logic lab=runl}
 C {lab_pin.sym} 220 1020 0 0 {name=l123 sig_type=std_logic lab=tcf}
 C {lab_pin.sym} 220 1040 0 0 {name=l124 sig_type=std_logic lab=tcfb}
 T {coarse, falling edges} 240 1060 0 0 0.2 0.2 {}
@@ -179,6 +179,7 @@ C {lab_pin.sym} 600 980 0 0 {name=l128 sig_type=std_logic lab=trb}
 C {lab_pin.sym} 600 1000 0 0 {name=l129 sig_type=std_logic lab=tf}
 C {lab_pin.sym} 600 1020 0 0 {name=l130 sig_type=std_logic lab=tfb}
 C {lab_pin.sym} 600 1040 0 0 {name=l131 sig_type=std_logic lab=PFA}
+C {lab_pin.sym} 600 1060 0 0 {name=l300 sig_type=std_logic lab=run}
 C {clkgen_phase.sym} 1060 980 0 0 {name=x25}
 C {lab_pin.sym} 980 920 0 0 {name=l132 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 980 940 0 0 {name=l133 sig_type=std_logic lab=VSS}
@@ -187,6 +188,7 @@ C {lab_pin.sym} 980 980 0 0 {name=l135 sig_type=std_logic lab=tr}
 C {lab_pin.sym} 980 1000 0 0 {name=l136 sig_type=std_logic lab=tf}
 C {lab_pin.sym} 980 1020 0 0 {name=l137 sig_type=std_logic lab=tfb}
 C {lab_pin.sym} 980 1040 0 0 {name=l138 sig_type=std_logic lab=PFB}
+C {lab_pin.sym} 980 1060 0 0 {name=l301 sig_type=std_logic lab=run}
 C {clkgen_phasec.sym} 1440 980 0 0 {name=x26}
 C {lab_pin.sym} 1360 920 0 0 {name=l139 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 1360 940 0 0 {name=l140 sig_type=std_logic lab=VSS}
@@ -195,6 +197,7 @@ C {lab_pin.sym} 1360 980 0 0 {name=l142 sig_type=std_logic lab=tcrb}
 C {lab_pin.sym} 1360 1000 0 0 {name=l143 sig_type=std_logic lab=tcf}
 C {lab_pin.sym} 1360 1020 0 0 {name=l144 sig_type=std_logic lab=tcfb}
 C {lab_pin.sym} 1360 1040 0 0 {name=l145 sig_type=std_logic lab=PCA}
+C {lab_pin.sym} 1360 1060 0 0 {name=l302 sig_type=std_logic lab=run}
 C {clkgen_phasec.sym} 1820 980 0 0 {name=x27}
 C {lab_pin.sym} 1740 920 0 0 {name=l146 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 1740 940 0 0 {name=l147 sig_type=std_logic lab=VSS}
@@ -203,6 +206,7 @@ C {lab_pin.sym} 1740 980 0 0 {name=l149 sig_type=std_logic lab=tcr}
 C {lab_pin.sym} 1740 1000 0 0 {name=l150 sig_type=std_logic lab=tcf}
 C {lab_pin.sym} 1740 1020 0 0 {name=l151 sig_type=std_logic lab=tcfb}
 C {lab_pin.sym} 1740 1040 0 0 {name=l152 sig_type=std_logic lab=PCB}
+C {lab_pin.sym} 1740 1060 0 0 {name=l303 sig_type=std_logic lab=run}
 C {clkgen_nand2.sym} 2200 980 0 0 {name=x28}
 C {lab_pin.sym} 2120 920 0 0 {name=l153 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 2120 940 0 0 {name=l154 sig_type=std_logic lab=VSS}
@@ -301,3 +305,19 @@ C {lab_pin.sym} 1360 1600 0 0 {name=l227 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1360 1620 0 0 {name=l228 sig_type=std_logic lab=enfn}
 C {lab_pin.sym} 1360 1640 0 0 {name=l229 sig_type=std_logic lab=enf}
 T {enable of the coarse gated clocks: latched decision and coarse, static while the clock is high} 300 1720 0 0 0.2 0.2 {}
+C {clkgen_invx.sym} 300 1860 0 0 {name=x44}
+C {lab_pin.sym} 220 1800 0 0 {name=l304 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 220 1820 0 0 {name=l305 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 220 1840 0 0 {name=l306 sig_type=std_logic lab=preset}
+C {lab_pin.sym} 220 1860 0 0 {name=l307 sig_type=std_logic lab=run}
+C {clkgen_inv.sym} 680 1860 0 0 {name=x45}
+C {lab_pin.sym} 600 1800 0 0 {name=l308 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 600 1820 0 0 {name=l309 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 600 1840 0 0 {name=l310 sig_type=std_logic lab=run}
+C {lab_pin.sym} 600 1860 0 0 {name=l311 sig_type=std_logic lab=stop}
+C {clkgen_inv.sym} 1060 1860 0 0 {name=x46}
+C {lab_pin.sym} 980 1800 0 0 {name=l312 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 980 1820 0 0 {name=l313 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 980 1840 0 0 {name=l314 sig_type=std_logic lab=stop}
+C {lab_pin.sym} 980 1860 0 0 {name=l315 sig_type=std_logic lab=runl}
+T {all four plate phases low in power-down and until en. run turns the phase outputs off before stop and runl reset the toggle flip-flops, so no phase pulses at pd's edge. At en's rise pfb and pcb rise from the reset state} 300 1920 0 0 0.2 0.2 {}

@@ -4,7 +4,7 @@ K {type=subcircuit format="@name @pinlist @symname" template="name=x1"}
 V {}
 S {}
 E {}
-B 4 -60 -70 60 90 {}
+B 4 -60 -70 60 110 {}
 B 5 -82.5 -62.5 -77.5 -57.5 {name=VDDA dir=inout}
 L 4 -80 -60 -60 -60 {}
 T {VDDA} -55 -66 0 0 0.15 0.15 {}
@@ -26,5 +26,8 @@ T {BB} -55 34 0 0 0.15 0.15 {}
 B 5 -82.5 57.5 -77.5 62.5 {name=Y dir=out}
 L 4 -80 60 -60 60 {}
 T {Y} -55 54 0 0 0.15 0.15 {}
-T {@symname} -50 95 0 0 0.2 0.2 {}
+B 5 -82.5 77.5 -77.5 82.5 {name=RUN dir=in}
+L 4 -80 80 -60 80 {}
+T {RUN} -55 74 0 0 0.15 0.15 {}
+T {@symname} -50 115 0 0 0.2 0.2 {}
 T {@name} -50 -90 0 0 0.2 0.2 {}

@@ -11,6 +11,7 @@ C {ipin.sym} 0 220 0 0 {name=p3 lab=AB}
 C {ipin.sym} 0 260 0 0 {name=p4 lab=B}
 C {ipin.sym} 0 300 0 0 {name=p5 lab=BB}
 C {opin.sym} 0 340 0 0 {name=p6 lab=Y}
+C {ipin.sym} 0 380 0 0 {name=p7 lab=RUN}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 100 0 0 {name=MN1 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 100 0 0 {name=l1 sig_type=std_logic lab=BB}
 C {lab_pin.sym} 320 70 0 1 {name=l2 sig_type=std_logic lab=mx}
@@ -41,12 +42,12 @@ C {lab_pin.sym} 1840 70 0 1 {name=l18 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 1840 130 0 1 {name=l19 sig_type=std_logic lab=mxb}
 C {lab_pin.sym} 1840 100 0 1 {name=l20 sig_type=std_logic lab=VDDA}
 T {fan-out 4} 1760 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2200 100 0 0 {name=MN3 l=0.45u w=1.2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2200 100 0 0 {name=MN3 l=0.45u w=2.4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2180 100 0 0 {name=l21 sig_type=std_logic lab=mx}
 C {lab_pin.sym} 2220 70 0 1 {name=l22 sig_type=std_logic lab=mxb}
-C {lab_pin.sym} 2220 130 0 1 {name=l23 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2220 130 0 1 {name=l23 sig_type=std_logic lab=s3}
 C {lab_pin.sym} 2220 100 0 1 {name=l24 sig_type=std_logic lab=VSS}
-T {fan-out 4} 2140 150 0 0 0.2 0.2 {}
+T {series pair, twice the width} 2140 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 320 0 0 {name=MP4 l=0.4u w=12u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 320 0 0 {name=l25 sig_type=std_logic lab=mxb}
 C {lab_pin.sym} 320 290 0 1 {name=l26 sig_type=std_logic lab=VDDA}
@@ -59,3 +60,15 @@ C {lab_pin.sym} 700 290 0 1 {name=l30 sig_type=std_logic lab=Y}
 C {lab_pin.sym} 700 350 0 1 {name=l31 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 700 320 0 1 {name=l32 sig_type=std_logic lab=VSS}
 T {driver inputs, 180 fF in 0.3 ns} 620 370 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1060 320 0 0 {name=MN5 l=0.45u w=2.4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1040 320 0 0 {name=l33 sig_type=std_logic lab=RUN}
+C {lab_pin.sym} 1080 290 0 1 {name=l34 sig_type=std_logic lab=s3}
+C {lab_pin.sym} 1080 350 0 1 {name=l35 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1080 320 0 1 {name=l36 sig_type=std_logic lab=VSS}
+T {series pair, twice the width} 1000 370 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1440 320 0 0 {name=MP5 l=0.4u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 320 0 0 {name=l37 sig_type=std_logic lab=RUN}
+C {lab_pin.sym} 1460 290 0 1 {name=l38 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 1460 350 0 1 {name=l39 sig_type=std_logic lab=mxb}
+C {lab_pin.sym} 1460 320 0 1 {name=l40 sig_type=std_logic lab=VDDA}
+T {as mp3: run low turns the plate off first} 1380 370 0 0 0.2 0.2 {}
