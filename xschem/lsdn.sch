@@ -72,3 +72,21 @@ C {lab_pin.sym} 1180 300 0 0 {name=p46 sig_type=std_logic lab=RST}
 C {lab_pin.sym} 1220 270 0 1 {name=p47 sig_type=std_logic lab=VDDLS}
 C {lab_pin.sym} 1220 300 0 1 {name=p48 sig_type=std_logic lab=VDDLS}
 T {two flop resets, edge not critical} 1260 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 300 0 0 {name=M11 l=2u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 270 0 1 {name=p49 sig_type=std_logic lab=LPUMPL}
+C {lab_pin.sym} 1580 300 0 0 {name=p50 sig_type=std_logic lab=RST}
+C {lab_pin.sym} 1620 330 0 1 {name=p51 sig_type=std_logic lab=VDDLS}
+C {lab_pin.sym} 1620 300 0 1 {name=p52 sig_type=std_logic lab=VSS}
+T {weak: ties lpumpl to vddls in reset, so it follows vddls to 0 v in power-down} 1660 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 300 0 0 {name=M12 l=2u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 270 0 1 {name=p53 sig_type=std_logic lab=clkb}
+C {lab_pin.sym} 1980 300 0 0 {name=p54 sig_type=std_logic lab=RST}
+C {lab_pin.sym} 2020 330 0 1 {name=p55 sig_type=std_logic lab=VDDLS}
+C {lab_pin.sym} 2020 300 0 1 {name=p56 sig_type=std_logic lab=VSS}
+T {the same for clkb; loses to m1 while the clock runs in reset} 2060 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 300 0 0 {name=M13 l=2u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 270 0 1 {name=p57 sig_type=std_logic lab=CLKL}
+C {lab_pin.sym} 2380 300 0 0 {name=p58 sig_type=std_logic lab=RST}
+C {lab_pin.sym} 2420 330 0 1 {name=p59 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2420 300 0 1 {name=p60 sig_type=std_logic lab=VSS}
+T {weak: holds clkl at vss in reset, where m3's gate clkb follows vddls down and would leave clkl floating} 2460 340 0 0 0.2 0.2 {}

@@ -70,3 +70,15 @@ C {lab_pin.sym} 1180 300 0 0 {name=p44 sig_type=std_logic lab=a}
 C {lab_pin.sym} 1220 270 0 1 {name=p45 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 1220 300 0 1 {name=p46 sig_type=std_logic lab=VDDA}
 T {en into clkgen gating, 1 ns edge} 1260 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 300 0 0 {name=M11 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 270 0 1 {name=p47 sig_type=std_logic lab=b}
+C {lab_pin.sym} 1580 300 0 0 {name=p48 sig_type=std_logic lab=a}
+C {lab_pin.sym} 1620 330 0 1 {name=p49 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1620 300 0 1 {name=p50 sig_type=std_logic lab=VSS}
+T {takes b low as rstn raises a, so the kick through m8 cannot lift b over vdda} 1660 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 300 0 0 {name=M12 l=2u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 270 0 1 {name=p51 sig_type=std_logic lab=enlb}
+C {lab_pin.sym} 1980 300 0 0 {name=p52 sig_type=std_logic lab=a}
+C {lab_pin.sym} 2020 330 0 1 {name=p53 sig_type=std_logic lab=VDDLS}
+C {lab_pin.sym} 2020 300 0 1 {name=p54 sig_type=std_logic lab=VSS}
+T {weak: ties enlb to vddls while en is low, so enlb follows vddls to 0 v in power-down} 2060 340 0 0 0.2 0.2 {}

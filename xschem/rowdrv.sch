@@ -136,3 +136,15 @@ C {lab_pin.sym} 20 970 0 1 {name=l88 sig_type=std_logic lab=x}
 C {lab_pin.sym} 20 1030 0 1 {name=l89 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 1000 0 1 {name=l90 sig_type=std_logic lab=VSS}
 T {holds x at 0 v until xb has fallen} 70 990 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 1000 0 0 {name=MPDT l=0.6u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 970 0 1 {name=l91 sig_type=std_logic lab=xb}
+C {lab_pin.sym} 380 1000 0 0 {name=l92 sig_type=std_logic lab=PD}
+C {lab_pin.sym} 420 1030 0 1 {name=l93 sig_type=std_logic lab=VBOOST}
+C {lab_pin.sym} 420 1000 0 1 {name=l94 sig_type=std_logic lab=VSS}
+T {ties xb to vboost in power-down below vdda less a threshold, where mlp1 lets go} 460 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 1000 0 0 {name=MPDD l=0.6u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 970 0 1 {name=l95 sig_type=std_logic lab=d1}
+C {lab_pin.sym} 780 1000 0 0 {name=l96 sig_type=std_logic lab=PD}
+C {lab_pin.sym} 820 1030 0 1 {name=l97 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 820 1000 0 1 {name=l98 sig_type=std_logic lab=VSS}
+T {holds d1 at vss in power-down, once mpdt has taken xb and md1n's gate down with vboost} 860 1040 0 0 0.2 0.2 {}
