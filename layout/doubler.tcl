@@ -46,27 +46,34 @@ set devices {
     core.MNFB  n  4    0.6   1   tfb     tfa     VDDA    VSS
     core.MPFA  p  21   0.5   3   VBOOST  tfb     tfa     wfa
     core.MPFB  p  21   0.5   3   VBOOST  tfa     tfb     wfb
-    core.MWFA1 p  1    0.5   1   wfa     VBOOST  tfa     wfa
-    core.MWFA2 p  1    0.5   1   wfa     tfa     VBOOST  wfa
-    core.MWFB1 p  1    0.5   1   wfb     VBOOST  tfb     wfb
-    core.MWFB2 p  1    0.5   1   wfb     tfb     VBOOST  wfb
+    core.MWFA1 p  40   0.5   5   wfa     VBOOST  tfa     wfa
+    core.MWFA2 p  0.5  4     1   wfa     tfa     VBOOST  wfa
+    core.MWFB1 p  40   0.5   5   wfb     VBOOST  tfb     wfb
+    core.MWFB2 p  0.5  4     1   wfb     tfb     VBOOST  wfb
     core.MNCA  n  12   0.6   2   tca     tcb     VDDA    VSS
     core.MNCB  n  12   0.6   2   tcb     tca     VDDA    VSS
     core.MPCA  p  24   0.5   3   VBOOST  tcb     tca     wca
     core.MPCB  p  24   0.5   3   VBOOST  tca     tcb     wcb
-    core.MWCA1 p  1    0.5   1   wca     VBOOST  tca     wca
-    core.MWCA2 p  1    0.5   1   wca     tca     VBOOST  wca
-    core.MWCB1 p  1    0.5   1   wcb     VBOOST  tcb     wcb
-    core.MWCB2 p  1    0.5   1   wcb     tcb     VBOOST  wcb
+    core.MWCA1 p  60   0.5   8   wca     VBOOST  tca     wca
+    core.MWCA2 p  0.5  4     1   wca     tca     VBOOST  wca
+    core.MWCB1 p  60   0.5   8   wcb     VBOOST  tcb     wcb
+    core.MWCB2 p  0.5  4     1   wcb     tcb     VBOOST  wcb
     core.MPRFA n  2    0.45  1   VDDA    PDB     tfa     VSS
     core.MPRFB n  2    0.45  1   VDDA    PDB     tfb     VSS
     core.MPRCA n  4    0.45  1   VDDA    PDB     tca     VSS
     core.MPRCB n  4    0.45  1   VDDA    PDB     tcb     VSS
+    core.MWFA3 n  1    0.6   1   VDDA    PD      wfa     VSS
+    core.MWFB3 n  1    0.6   1   VDDA    PD      wfb     VSS
+    core.MWCA3 n  1    0.6   1   VDDA    PD      wca     VSS
+    core.MWCB3 n  1    0.6   1   VDDA    PD      wcb     VSS
 }
 
 # flying capacitors: side of one cap_cmim unit and units a side
 set fine_cap {73 1}
 set coarse_cap {63.25 2}
+
+# well capacitors to VBOOST, one cap_cmim unit of this side above each well
+set well_cap 10
 
 # row order: each group is one well or substrate region inside its own tap ring
 set groups(inv) {
@@ -81,7 +88,7 @@ set groups(drvc) $groups(drvf)
 set groups(core) {
     {p wca {MWCA2 MWCA1 MPCA}}
     {p wfa {MWFA2 MWFA1 MPFA}}
-    {n VSS {MPRCA MNCA MPRFA MNFA MNFB MPRFB MNCB MPRCB}}
+    {n VSS {MWCA3 MWFA3 MPRCA MNCA MPRFA MNFA MNFB MPRFB MNCB MPRCB MWFB3 MWCB3}}
     {p wfb {MPFB MWFB1 MWFB2}}
     {p wcb {MPCB MWCB1 MWCB2}}
 }
@@ -262,7 +269,7 @@ proc track_edges {places net} {
 proc draw_block {block left} {
     global groups device tracks shared_sd shared_gate crossings cells
     global ring_bottom ring_top ring_width ring_gap well_margin group_gap device_gap
-    global sd_start gate_start sd_stub gate_stub crossing_width
+    global sd_start gate_start sd_stub gate_stub crossing_width rings
     lassign $block block_name cell map mirrored
 
     set sd [places_of $block_name $map [concat $shared_sd $tracks($cell,sd)] $sd_start -1]
@@ -350,6 +357,9 @@ proc draw_block {block left} {
             rect metal1 [expr {$side + 0.07}] $low [expr {$side + $ring_width - 0.07}] [expr {$ring_bottom + 0.3}]
             rect via1 [expr {$side + 0.07}] $low [expr {$side + $ring_width - 0.07}] $high
             dict lappend sd_xs $net [expr {$side + $ring_width / 2.0}]
+            foreach member $members {
+                lappend rings($block_name,$member) [expr {$side + $ring_width / 2.0}]
+            }
         }
 
         # contacted islands between devices, which keep every part of the ring within 6 um of a contact
@@ -515,6 +525,32 @@ foreach side {-1 1} fine {tfa tfb} coarse {tca tcb} {
     rect metal6 [expr {$coarse_x - 1.5}] $low [expr {$coarse_x + 1.5}] [expr {$route + 6}]
     set plate_edge [expr {$side * ($coarse_centre + $coarse_plate / 2.0 - 0.6 - 2)}]
     rect metal6 [expr {min($coarse_x, $plate_edge)}] $route [expr {max($coarse_x, $plate_edge)}] [expr {$route + 6}]
+}
+
+# well capacitors above the gate channel, each on the ring side nearer the axis: the bottom plate drops to
+# the VBOOST gate track, and a TopMetal1 strap takes the top plate over the row to the well's own track
+set well_cell [cap_cell $well_cap]
+load doubler
+lassign $drawn(core) core_left core_right sd gates
+lassign [track_edges $gates VBOOST] boost_low boost_high
+set well_bottom [expr {$boost_high + 2.0}]
+set well_centre [expr {$well_bottom + ($well_cap + 1.2) / 2.0}]
+foreach {net member} {wca MWCA1 wfa MWFA1 wfb MWFB1 wcb MWCB1} {
+    set sides [lsort -real $rings(core,$member)]
+    set x [expr {[lindex $sides 0] < 0 ? [lindex $sides end] : [lindex $sides 0]}]
+    box values 0 0 0 0
+    getcell $well_cell child 0 0 parent [um $x]um [um $well_centre]um
+
+    set drop [expr {$x < 0 ? $x - 3 : $x + 3}]
+    stack {via2 via3 via4} [expr {$drop - 1.0}] $boost_low [expr {$drop + 1.0}] $boost_high
+    rect metal5 [expr {$drop - 1.0}] $boost_low [expr {$drop + 1.0}] $well_bottom
+
+    lassign [track_edges $sd $net] low high
+    set middle [expr {($low + $high) / 2.0}]
+    stack {via2 via3 via4} [expr {$x - 1.0}] $low [expr {$x + 1.0}] $high
+    stack {metal5 metal6} [expr {$x - 1.5}] [expr {$middle - 1.5}] [expr {$x + 1.5}] [expr {$middle + 1.5}]
+    rect via5 [expr {$x - 1.1}] [expr {$middle - 1.1}] [expr {$x + 1.1}] [expr {$middle + 1.1}]
+    rect metal6 [expr {$x - 1.0}] $middle [expr {$x + 1.0}] $well_centre
 }
 
 # ports on metal, in the schematic's order
