@@ -46,26 +46,26 @@ set devices {
     core.MNFB  n  4    0.6   1   tfb     tfa     VDDA    VSS
     core.MPFA  p  21   0.5   3   VBOOST  tfb     tfa     wfa
     core.MPFB  p  21   0.5   3   VBOOST  tfa     tfb     wfb
-    core.MWFA1 p  40   0.5   5   wfa     VBOOST  tfa     wfa
-    core.MWFA2 p  0.5  4     1   wfa     tfa     VBOOST  wfa
-    core.MWFB1 p  40   0.5   5   wfb     VBOOST  tfb     wfb
-    core.MWFB2 p  0.5  4     1   wfb     tfb     VBOOST  wfb
+    core.MWFA1 p  24   0.5   3   wfa     VBOOST  tfa     wfa
+    core.MWFA2 p  0.5  2     1   wfa     tfa     VBOOST  wfa
+    core.MWFB1 p  24   0.5   3   wfb     VBOOST  tfb     wfb
+    core.MWFB2 p  0.5  2     1   wfb     tfb     VBOOST  wfb
     core.MNCA  n  12   0.6   2   tca     tcb     VDDA    VSS
     core.MNCB  n  12   0.6   2   tcb     tca     VDDA    VSS
     core.MPCA  p  24   0.5   3   VBOOST  tcb     tca     wca
     core.MPCB  p  24   0.5   3   VBOOST  tca     tcb     wcb
     core.MWCA1 p  60   0.5   8   wca     VBOOST  tca     wca
-    core.MWCA2 p  0.5  4     1   wca     tca     VBOOST  wca
+    core.MWCA2 p  0.5  2     1   wca     tca     VBOOST  wca
     core.MWCB1 p  60   0.5   8   wcb     VBOOST  tcb     wcb
-    core.MWCB2 p  0.5  4     1   wcb     tcb     VBOOST  wcb
+    core.MWCB2 p  0.5  2     1   wcb     tcb     VBOOST  wcb
     core.MPRFA n  2    0.45  1   VDDA    PDB     tfa     VSS
     core.MPRFB n  2    0.45  1   VDDA    PDB     tfb     VSS
     core.MPRCA n  4    0.45  1   VDDA    PDB     tca     VSS
     core.MPRCB n  4    0.45  1   VDDA    PDB     tcb     VSS
-    core.MWFA3 n  1    0.6   1   VDDA    PD      wfa     VSS
-    core.MWFB3 n  1    0.6   1   VDDA    PD      wfb     VSS
-    core.MWCA3 n  1    0.6   1   VDDA    PD      wca     VSS
-    core.MWCB3 n  1    0.6   1   VDDA    PD      wcb     VSS
+    core.MWFA3 n  1    0.6   1   VDDA    PDB     wfa     VSS
+    core.MWFB3 n  1    0.6   1   VDDA    PDB     wfb     VSS
+    core.MWCA3 n  1    0.6   1   VDDA    PDB     wca     VSS
+    core.MWCB3 n  1    0.6   1   VDDA    PDB     wcb     VSS
 }
 
 # flying capacitors: side of one cap_cmim unit and units a side

@@ -76,13 +76,13 @@ C {lab_pin.sym} 1460 290 0 1 {name=l42 sig_type=std_logic lab=tfa}
 C {lab_pin.sym} 1460 350 0 1 {name=l43 sig_type=std_logic lab=VBOOST}
 C {lab_pin.sym} 1460 320 0 1 {name=l44 sig_type=std_logic lab=wfa}
 T {drains the plate under 3.6 v at 1.89 v ss and ff, l 0.5: 2 vdda} 1380 370 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1820 320 0 0 {name=MWFA1 l=0.5u w=40u ng=5 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1820 320 0 0 {name=MWFA1 l=0.5u w=24u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1800 320 0 0 {name=l45 sig_type=std_logic lab=VBOOST}
 C {lab_pin.sym} 1840 290 0 1 {name=l46 sig_type=std_logic lab=tfa}
 C {lab_pin.sym} 1840 350 0 1 {name=l47 sig_type=std_logic lab=wfa}
 C {lab_pin.sym} 1840 320 0 1 {name=l48 sig_type=std_logic lab=wfa}
 T {well to top plate: follows a 1 ns edge at low vboost, l 0.5: 2 vdda} 1760 370 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2200 320 0 0 {name=MWFA2 l=4u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2200 320 0 0 {name=MWFA2 l=2u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2180 320 0 0 {name=l49 sig_type=std_logic lab=tfa}
 C {lab_pin.sym} 2220 290 0 1 {name=l50 sig_type=std_logic lab=VBOOST}
 C {lab_pin.sym} 2220 350 0 1 {name=l51 sig_type=std_logic lab=wfa}
@@ -100,13 +100,13 @@ C {lab_pin.sym} 700 510 0 1 {name=l58 sig_type=std_logic lab=tfb}
 C {lab_pin.sym} 700 570 0 1 {name=l59 sig_type=std_logic lab=VBOOST}
 C {lab_pin.sym} 700 540 0 1 {name=l60 sig_type=std_logic lab=wfb}
 T {drains the plate under 3.6 v at 1.89 v ss and ff, l 0.5: 2 vdda} 620 590 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1060 540 0 0 {name=MWFB1 l=0.5u w=40u ng=5 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1060 540 0 0 {name=MWFB1 l=0.5u w=24u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1040 540 0 0 {name=l61 sig_type=std_logic lab=VBOOST}
 C {lab_pin.sym} 1080 510 0 1 {name=l62 sig_type=std_logic lab=tfb}
 C {lab_pin.sym} 1080 570 0 1 {name=l63 sig_type=std_logic lab=wfb}
 C {lab_pin.sym} 1080 540 0 1 {name=l64 sig_type=std_logic lab=wfb}
 T {well to top plate: follows a 1 ns edge at low vboost, l 0.5: 2 vdda} 1000 590 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1440 540 0 0 {name=MWFB2 l=4u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1440 540 0 0 {name=MWFB2 l=2u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 540 0 0 {name=l65 sig_type=std_logic lab=tfb}
 C {lab_pin.sym} 1460 510 0 1 {name=l66 sig_type=std_logic lab=VBOOST}
 C {lab_pin.sym} 1460 570 0 1 {name=l67 sig_type=std_logic lab=wfb}
@@ -138,7 +138,7 @@ C {lab_pin.sym} 1080 730 0 1 {name=l82 sig_type=std_logic lab=tca}
 C {lab_pin.sym} 1080 790 0 1 {name=l83 sig_type=std_logic lab=wca}
 C {lab_pin.sym} 1080 760 0 1 {name=l84 sig_type=std_logic lab=wca}
 T {well to top plate: first coarse kicks at vboost 0.6 v, l 0.5: 2 vdda} 1000 810 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1440 760 0 0 {name=MWCA2 l=4u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1440 760 0 0 {name=MWCA2 l=2u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 760 0 0 {name=l85 sig_type=std_logic lab=tca}
 C {lab_pin.sym} 1460 730 0 1 {name=l86 sig_type=std_logic lab=VBOOST}
 C {lab_pin.sym} 1460 790 0 1 {name=l87 sig_type=std_logic lab=wca}
@@ -162,7 +162,7 @@ C {lab_pin.sym} 320 950 0 1 {name=l98 sig_type=std_logic lab=tcb}
 C {lab_pin.sym} 320 1010 0 1 {name=l99 sig_type=std_logic lab=wcb}
 C {lab_pin.sym} 320 980 0 1 {name=l100 sig_type=std_logic lab=wcb}
 T {well to top plate: first coarse kicks at vboost 0.6 v, l 0.5: 2 vdda} 240 1030 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 680 980 0 0 {name=MWCB2 l=4u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 680 980 0 0 {name=MWCB2 l=2u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 660 980 0 0 {name=l101 sig_type=std_logic lab=tcb}
 C {lab_pin.sym} 700 950 0 1 {name=l102 sig_type=std_logic lab=VBOOST}
 C {lab_pin.sym} 700 1010 0 1 {name=l103 sig_type=std_logic lab=wcb}
@@ -209,26 +209,26 @@ C {lab_pin.sym} 1440 1170 0 1 {name=l306 sig_type=std_logic lab=wcb}
 C {lab_pin.sym} 1440 1230 0 1 {name=l307 sig_type=std_logic lab=VBOOST}
 T {holds the well up as the plate falls} 1380 1250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1820 1200 0 0 {name=MWFA3 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1800 1200 0 0 {name=l308 sig_type=std_logic lab=PD}
+C {lab_pin.sym} 1800 1200 0 0 {name=l308 sig_type=std_logic lab=pdb}
 C {lab_pin.sym} 1840 1170 0 1 {name=l309 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 1840 1230 0 1 {name=l310 sig_type=std_logic lab=wfa}
 C {lab_pin.sym} 1840 1200 0 1 {name=l311 sig_type=std_logic lab=VSS}
-T {well to vdda - vt in pd, ahead of the plates at release; l 0.6: 2 vdda} 1760 1250 0 0 0.2 0.2 {}
+T {well to vdda - vt from pd release, with its plate; l 0.6: 2 vdda} 1760 1250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2200 1200 0 0 {name=MWFB3 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2180 1200 0 0 {name=l312 sig_type=std_logic lab=PD}
+C {lab_pin.sym} 2180 1200 0 0 {name=l312 sig_type=std_logic lab=pdb}
 C {lab_pin.sym} 2220 1170 0 1 {name=l313 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 2220 1230 0 1 {name=l314 sig_type=std_logic lab=wfb}
 C {lab_pin.sym} 2220 1200 0 1 {name=l315 sig_type=std_logic lab=VSS}
-T {well to vdda - vt in pd, ahead of the plates at release; l 0.6: 2 vdda} 2140 1250 0 0 0.2 0.2 {}
+T {well to vdda - vt from pd release, with its plate; l 0.6: 2 vdda} 2140 1250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 1420 0 0 {name=MWCA3 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 280 1420 0 0 {name=l316 sig_type=std_logic lab=PD}
+C {lab_pin.sym} 280 1420 0 0 {name=l316 sig_type=std_logic lab=pdb}
 C {lab_pin.sym} 320 1390 0 1 {name=l317 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 320 1450 0 1 {name=l318 sig_type=std_logic lab=wca}
 C {lab_pin.sym} 320 1420 0 1 {name=l319 sig_type=std_logic lab=VSS}
-T {well to vdda - vt in pd, ahead of the plates at release; l 0.6: 2 vdda} 240 1470 0 0 0.2 0.2 {}
+T {well to vdda - vt from pd release, with its plate; l 0.6: 2 vdda} 240 1470 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 680 1420 0 0 {name=MWCB3 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 660 1420 0 0 {name=l320 sig_type=std_logic lab=PD}
+C {lab_pin.sym} 660 1420 0 0 {name=l320 sig_type=std_logic lab=pdb}
 C {lab_pin.sym} 700 1390 0 1 {name=l321 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 700 1450 0 1 {name=l322 sig_type=std_logic lab=wcb}
 C {lab_pin.sym} 700 1420 0 1 {name=l323 sig_type=std_logic lab=VSS}
-T {well to vdda - vt in pd, ahead of the plates at release; l 0.6: 2 vdda} 620 1470 0 0 0.2 0.2 {}
+T {well to vdda - vt from pd release, with its plate; l 0.6: 2 vdda} 620 1470 0 0 0.2 0.2 {}
