@@ -89,7 +89,9 @@ is missed at 2.46 us. `signoff/pending` lists what is not built: the model, the 
 and the model's and the logic's planted faults, with the bench controller's firing count, the comparator's delay
 against its 20 ns budget and the CPU target that is not met. The junction rows (junction_forward on the top bench,
 doubler_junction on a doubler wake bench: the largest forward bias of a PMOS drain or source over its own n-well, at
-most 0.3 V) are open there too, at 0.65 to 0.72 V, because the bulk switches are not yet sized for the plate edges.
+most 0.3 V) are open there too. The bulk switches are now sized for the plate edges (doc/notes/doubler-wells.md), and
+the doubler wake bench reads 0.57 to 0.65 V only at the PD release, where PFB and PCB are high in power-down, and
+0.27 V at most after it. The top runs, at 0.65 to 0.72 V, were made before the change.
 
 The largest device voltage is taken over every device of the macro, and the lowest node over every node, from PD
 release to the end of the power-down tail. The fine top plate peaks when its bottom plate rises: it is 3.495 V at
@@ -118,19 +120,20 @@ commits listed there) meet every row that their benches print. The thinnest marg
 ![Doubler layout](doc/doubler_layout.png)
 
 The doubler core (both pairs' final bottom-plate drivers, output and cross-coupled devices, precharge devices, bulk
-switches and the four flying capacitors) is drawn by `layout/doubler.tcl`, a Magic script that `make layout` runs
-into `build/`. The two halves of each pair are mirrored about the centre, each well at VBOOST potential has its own
-tap ring apart from the VDDA wells, and the plate and VBOOST wires are 2 to 4 um wide. The plot is made by
+switches, well capacitors and the four flying capacitors) is drawn by `layout/doubler.tcl`, a Magic script that
+`make layout` runs into `build/`. The two halves of each pair are mirrored about the centre, each well at VBOOST
+potential has its own tap ring apart from the VDDA wells, and the plate and VBOOST wires are 2 to 4 um wide. The four
+well capacitors sit above the core, each joined to its well's track by a TopMetal1 strap over the row. The plot is made by
 `doc/plot_layout.py` from the built GDS. `signoff run signoff/doubler.toml` passes DRC, LVS, extraction and its row
 (the fine pair's ceiling at 3.4 uA on ideal plate phases, at least 3.3 V) at the three corners, and catches both
 planted faults (`tests/faults/`: the fine pair's bulk switches wired to the other top plate in the schematic, and
 one well tie drawn to VBOOST in the layout), each by LVS.
 
-| Figure (extracted layout, `signoff run signoff/doubler.toml` and build/extracted/doubler_nf.spice, commit 81db463) | Value |
+| Figure (extracted layout, `signoff run signoff/doubler.toml` and build/extracted/doubler_nf.spice, commit bc2c5a9) | Value |
 |---|---|
-| Area, 527.4 um by 129.5 um (um2) | 68,531 |
-| Wiring capacitance of the fine top plates tfa, tfb (fF) | 63.1, 63.0 |
-| Wiring capacitance of the coarse top plates tca, tcb (fF) | 120.1, 123.5 |
+| Area, 561.0 um by 129.5 um (um2) | 72,644 |
+| Wiring capacitance of the fine top plates tfa, tfb (fF) | 74.5, 74.2 |
+| Wiring capacitance of the coarse top plates tca, tcb (fF) | 144.6, 150.0 |
 
 The schematic carries no estimate on the plates, so the top plates gain these capacitances against it.
 
