@@ -4,22 +4,22 @@ set devices {
     inv.M1    p   1    0.4   1   pdb   PD      VDDA    VDDA
     inv.M2    n   0.5  0.45  1   pdb   PD      VSS     VSS
 
-    drvf.M1   p   5    0.4   1   pg    IN      VDDA    VDDA
-    drvf.M2   p   5    0.4   1   pg    ngb     VDDA    VDDA
-    drvf.M3   n   0.3  0.45  1   pg    IN      pgx     VSS
-    drvf.M4   n   0.3  0.45  1   pgx   ngb     VSS     VSS
-    drvf.M5   p   0.75 0.4   1   ngx   IN      VDDA    VDDA
-    drvf.M6   p   0.75 0.4   1   ng    pgb     ngx     VDDA
-    drvf.M7   n   2    0.45  1   ng    IN      VSS     VSS
-    drvf.M8   n   2    0.45  1   ng    pgb     VSS     VSS
-    drvf.M9   p   2    0.4   1   ngb   ng      VDDA    VDDA
-    drvf.M10  n   1    0.45  1   ngb   ng      VSS     VSS
-    drvf.M11  p   2    0.4   1   pgb   pg      VDDA    VDDA
-    drvf.M12  n   1    0.45  1   pgb   pg      VSS     VSS
-    drvf.M13  p   40   0.4   4   ph    PD      VDDA    VDDA
-    drvf.M14  p   40   0.4   4   OUT   pg      ph      VDDA
-    drvf.M15  n   14   0.45  2   OUT   ng      nf      VSS
-    drvf.M16  n   14   0.45  2   nf    PDB     VSS     VSS
+    drvf.M1   p   15   0.4   2   pg    IN      VDDA    VDDA
+    drvf.M2   p   15   0.4   2   pg    ngb     VDDA    VDDA
+    drvf.M3   n   0.9  0.45  1   pg    IN      pgx     VSS
+    drvf.M4   n   0.9  0.45  1   pgx   ngb     VSS     VSS
+    drvf.M5   p   2.25 0.4   1   ngx   IN      VDDA    VDDA
+    drvf.M6   p   2.25 0.4   1   ng    pgb     ngx     VDDA
+    drvf.M7   n   6    0.45  1   ng    IN      VSS     VSS
+    drvf.M8   n   6    0.45  1   ng    pgb     VSS     VSS
+    drvf.M9   p   6    0.4   1   ngb   ng      VDDA    VDDA
+    drvf.M10  n   3    0.45  1   ngb   ng      VSS     VSS
+    drvf.M11  p   6    0.4   1   pgb   pg      VDDA    VDDA
+    drvf.M12  n   3    0.45  1   pgb   pg      VSS     VSS
+    drvf.M13  p   120  0.4   12  ph    PD      VDDA    VDDA
+    drvf.M14  p   120  0.4   12  OUT   pg      ph      VDDA
+    drvf.M15  n   42   0.45  6   OUT   ng      nf      VSS
+    drvf.M16  n   42   0.45  6   nf    PDB     VSS     VSS
     drvf.M17  n   0.5  0.45  1   OUT   PD      VSS     VSS
     drvf.M18  n   0.5  0.45  1   nf    PD      VSS     VSS
 
@@ -44,8 +44,8 @@ set devices {
 
     core.MNFA  n  4    0.6   1   tfa     tfb     VDDA    VSS
     core.MNFB  n  4    0.6   1   tfb     tfa     VDDA    VSS
-    core.MPFA  p  21   0.5   3   VBOOST  tfb     tfa     wfa
-    core.MPFB  p  21   0.5   3   VBOOST  tfa     tfb     wfb
+    core.MPFA  p  38.5 0.5   5   VBOOST  tfb     tfa     wfa
+    core.MPFB  p  38.5 0.5   5   VBOOST  tfa     tfb     wfb
     core.MWFA1 p  1    0.5   1   wfa     VBOOST  tfa     wfa
     core.MWFA2 p  1    0.5   1   wfa     tfa     VBOOST  wfa
     core.MWFB1 p  1    0.5   1   wfb     VBOOST  tfb     wfb
@@ -65,7 +65,7 @@ set devices {
 }
 
 # flying capacitors: side of one cap_cmim unit and units a side
-set fine_cap {73 1}
+set fine_cap {57.75 2}
 set coarse_cap {63.25 2}
 
 # row order: each group is one well or substrate region inside its own tap ring
@@ -414,9 +414,10 @@ proc draw_block {block left} {
 # floorplan: the core on the axis, each driver under its own capacitor
 load doubler
 set core_half [expr {[block_width core] / 2.0}]
-lassign $fine_cap fine_side
+lassign $fine_cap fine_side fine_count
 lassign $coarse_cap coarse_side coarse_count
-set fine_plate [expr {$fine_side + 1.2}]
+set fine_pitch [expr {$fine_side + 1.8}]
+set fine_plate [expr {$fine_count * $fine_pitch - 0.6}]
 set coarse_pitch [expr {$coarse_side + 1.8}]
 set coarse_plate [expr {$coarse_count * $coarse_pitch - 0.6}]
 set fine_centre [expr {$core_half + 14 + $fine_plate / 2.0}]
@@ -459,26 +460,30 @@ set fine_cell [cap_cell $fine_side]
 set coarse_cell [cap_cell $coarse_side]
 load doubler
 foreach side {-1 1} {
-    set x [expr {$side * $fine_centre}]
-    box values 0 0 0 0
-    getcell $fine_cell child 0 0 parent [um $x]um [um [expr {$cap_bottom + $fine_plate / 2.0}]]um
-    set x0 [expr {$side * $coarse_centre - $coarse_plate / 2.0}]
-    for {set column 0} {$column < $coarse_count} {incr column} {
-        for {set row 0} {$row < $coarse_count} {incr row} {
-            set x [expr {$x0 + $column * $coarse_pitch + ($coarse_side + 1.2) / 2.0}]
-            set y [expr {$cap_bottom + $row * $coarse_pitch + ($coarse_side + 1.2) / 2.0}]
-            box values 0 0 0 0
-            getcell $coarse_cell child 0 0 parent [um $x]um [um $y]um
+    foreach cell [list $fine_cell $coarse_cell] units [list $fine_side $coarse_side] count [list $fine_count $coarse_count] \
+            pitch [list $fine_pitch $coarse_pitch] plate [list $fine_plate $coarse_plate] \
+            centre [list $fine_centre $coarse_centre] {
+        set x0 [expr {$side * $centre - $plate / 2.0}]
+        for {set column 0} {$column < $count} {incr column} {
+            for {set row 0} {$row < $count} {incr row} {
+                set x [expr {$x0 + $column * $pitch + ($units + 1.2) / 2.0}]
+                set y [expr {$cap_bottom + $row * $pitch + ($units + 1.2) / 2.0}]
+                box values 0 0 0 0
+                getcell $cell child 0 0 parent [um $x]um [um $y]um
+            }
         }
-    }
 
-    # one bottom plate under the units, and their top plates joined across the gaps
-    rect metal5 $x0 $cap_bottom [expr {$x0 + $coarse_plate}] [expr {$cap_bottom + $coarse_plate}]
-    for {set row 0} {$row < $coarse_count} {incr row} {
-        set y [expr {$cap_bottom + $row * $coarse_pitch + ($coarse_side + 1.2) / 2.0}]
-        rect metal6 [expr {$x0 + 10}] [expr {$y - 3}] [expr {$x0 + $coarse_plate - 10}] [expr {$y + 3}]
-        set x [expr {$x0 + $row * $coarse_pitch + ($coarse_side + 1.2) / 2.0}]
-        rect metal6 [expr {$x - 3}] [expr {$cap_bottom + 10}] [expr {$x + 3}] [expr {$cap_bottom + $coarse_plate - 10}]
+        # one bottom plate under the units, and their top plates joined across the gaps
+        if {$count == 1} {
+            continue
+        }
+        rect metal5 $x0 $cap_bottom [expr {$x0 + $plate}] [expr {$cap_bottom + $plate}]
+        for {set row 0} {$row < $count} {incr row} {
+            set y [expr {$cap_bottom + $row * $pitch + ($units + 1.2) / 2.0}]
+            rect metal6 [expr {$x0 + 10}] [expr {$y - 3}] [expr {$x0 + $plate - 10}] [expr {$y + 3}]
+            set x [expr {$x0 + $row * $pitch + ($units + 1.2) / 2.0}]
+            rect metal6 [expr {$x - 3}] [expr {$cap_bottom + 10}] [expr {$x + 3}] [expr {$cap_bottom + $plate - 10}]
+        }
     }
 }
 
@@ -507,7 +512,7 @@ foreach side {-1 1} fine {tfa tfb} coarse {tca tcb} {
         rect via5 [expr {$x - 1.1}] [expr {$low + 0.35}] [expr {$x + 1.1}] [expr {$high - 0.35}]
     }
     lassign [track_edges $sd $fine] low high
-    set plate_edge [expr {$side * ($fine_centre - $fine_side / 2.0 + 2)}]
+    set plate_edge [expr {$side * ($fine_centre - $fine_plate / 2.0 + 2)}]
     rect metal6 [expr {min($fine_x, $plate_edge)}] [expr {($low + $high) / 2 - 3}] \
         [expr {max($fine_x, $plate_edge)}] [expr {($low + $high) / 2 + 3}]
     set route [expr {$fine_top + 2}]

@@ -56,26 +56,26 @@ C {lab_pin.sym} 2120 100 0 0 {name=l30 sig_type=std_logic lab=pdb}
 C {lab_pin.sym} 2120 120 0 0 {name=l31 sig_type=std_logic lab=PCB}
 C {lab_pin.sym} 2120 140 0 0 {name=l32 sig_type=std_logic lab=bcb}
 T {coarse plate b} 2140 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 300 320 0 0 {name=CFA model=cap_cmim w=73e-6 l=73e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 320 0 0 {name=CFA model=cap_cmim w=115.5e-6 l=115.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 300 290 0 1 {name=l33 sig_type=std_logic lab=tfa}
 C {lab_pin.sym} 300 350 0 1 {name=l34 sig_type=std_logic lab=bfa}
-T {8 pf flying cap} 240 370 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 680 320 0 0 {name=CFB model=cap_cmim w=73e-6 l=73e-6 m=1 spiceprefix=X}
+T {20 pf flying cap, four units in the layout: fine ceiling 3.375 v at 1.71 v, 85 c} 240 370 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 680 320 0 0 {name=CFB model=cap_cmim w=115.5e-6 l=115.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 680 290 0 1 {name=l35 sig_type=std_logic lab=tfb}
 C {lab_pin.sym} 680 350 0 1 {name=l36 sig_type=std_logic lab=bfb}
-T {8 pf flying cap} 620 370 0 0 0.2 0.2 {}
+T {20 pf flying cap, four units in the layout: fine ceiling 3.375 v at 1.71 v, 85 c} 620 370 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1060 320 0 0 {name=MNFA l=0.6u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1040 320 0 0 {name=l37 sig_type=std_logic lab=tfb}
 C {lab_pin.sym} 1080 290 0 1 {name=l38 sig_type=std_logic lab=tfa}
 C {lab_pin.sym} 1080 350 0 1 {name=l39 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 1080 320 0 1 {name=l40 sig_type=std_logic lab=VSS}
 T {refill in 25 ns at ss body effect, l 0.6: 2 vdda} 1000 370 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1440 320 0 0 {name=MPFA l=0.5u w=21u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1440 320 0 0 {name=MPFA l=0.5u w=38.5u ng=5 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 320 0 0 {name=l41 sig_type=std_logic lab=tfb}
 C {lab_pin.sym} 1460 290 0 1 {name=l42 sig_type=std_logic lab=tfa}
 C {lab_pin.sym} 1460 350 0 1 {name=l43 sig_type=std_logic lab=VBOOST}
 C {lab_pin.sym} 1460 320 0 1 {name=l44 sig_type=std_logic lab=wfa}
-T {drains the plate under 3.6 v at 1.89 v ss and ff, l 0.5: 2 vdda} 1380 370 0 0 0.2 0.2 {}
+T {drains the 20 pf plate under 3.6 v at 1.89 v ss and ff, l 0.5: 2 vdda} 1380 370 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1820 320 0 0 {name=MWFA1 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1800 320 0 0 {name=l45 sig_type=std_logic lab=VBOOST}
 C {lab_pin.sym} 1840 290 0 1 {name=l46 sig_type=std_logic lab=tfa}
@@ -94,12 +94,12 @@ C {lab_pin.sym} 320 510 0 1 {name=l54 sig_type=std_logic lab=tfb}
 C {lab_pin.sym} 320 570 0 1 {name=l55 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 320 540 0 1 {name=l56 sig_type=std_logic lab=VSS}
 T {refill in 25 ns at ss body effect, l 0.6: 2 vdda} 240 590 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 680 540 0 0 {name=MPFB l=0.5u w=21u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 680 540 0 0 {name=MPFB l=0.5u w=38.5u ng=5 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 660 540 0 0 {name=l57 sig_type=std_logic lab=tfa}
 C {lab_pin.sym} 700 510 0 1 {name=l58 sig_type=std_logic lab=tfb}
 C {lab_pin.sym} 700 570 0 1 {name=l59 sig_type=std_logic lab=VBOOST}
 C {lab_pin.sym} 700 540 0 1 {name=l60 sig_type=std_logic lab=wfb}
-T {drains the plate under 3.6 v at 1.89 v ss and ff, l 0.5: 2 vdda} 620 590 0 0 0.2 0.2 {}
+T {drains the 20 pf plate under 3.6 v at 1.89 v ss and ff, l 0.5: 2 vdda} 620 590 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1060 540 0 0 {name=MWFB1 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1040 540 0 0 {name=l61 sig_type=std_logic lab=VBOOST}
 C {lab_pin.sym} 1080 510 0 1 {name=l62 sig_type=std_logic lab=tfb}
