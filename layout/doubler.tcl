@@ -58,8 +58,8 @@ set devices {
     core.MWCA2 p  1    0.5   1   wca     tca     VBOOST  wca
     core.MWCB1 p  1    0.5   1   wcb     VBOOST  tcb     wcb
     core.MWCB2 p  1    0.5   1   wcb     tcb     VBOOST  wcb
-    core.MPRFA n  2    0.45  1   VDDA    PDB     tfa     VSS
-    core.MPRFB n  2    0.45  1   VDDA    PDB     tfb     VSS
+    core.MPRFA n  8    0.45  2   VDDA    PDB     tfa     VSS
+    core.MPRFB n  8    0.45  2   VDDA    PDB     tfb     VSS
     core.MPRCA n  4    0.45  1   VDDA    PDB     tca     VSS
     core.MPRCB n  4    0.45  1   VDDA    PDB     tcb     VSS
 }

@@ -168,18 +168,18 @@ C {lab_pin.sym} 700 950 0 1 {name=l102 sig_type=std_logic lab=VBOOST}
 C {lab_pin.sym} 700 1010 0 1 {name=l103 sig_type=std_logic lab=wcb}
 C {lab_pin.sym} 700 980 0 1 {name=l104 sig_type=std_logic lab=wcb}
 T {well to vboost, small} 620 1030 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1060 980 0 0 {name=MPRFA l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1060 980 0 0 {name=MPRFA l=0.45u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1040 980 0 0 {name=l200 sig_type=std_logic lab=pdb}
 C {lab_pin.sym} 1080 950 0 1 {name=l201 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 1080 1010 0 1 {name=l202 sig_type=std_logic lab=tfa}
 C {lab_pin.sym} 1080 980 0 1 {name=l203 sig_type=std_logic lab=VSS}
-T {precharge to vdda - vt from pd release; gate on pdb, so no path to vboost in pd} 1000 1030 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1440 980 0 0 {name=MPRFB l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {precharge to vdda - vt from pd release, and clamp of the 20 pf plate at wake-up; gate on pdb, so no path to vboost in pd} 1000 1030 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1440 980 0 0 {name=MPRFB l=0.45u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 980 0 0 {name=l204 sig_type=std_logic lab=pdb}
 C {lab_pin.sym} 1460 950 0 1 {name=l205 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 1460 1010 0 1 {name=l206 sig_type=std_logic lab=tfb}
 C {lab_pin.sym} 1460 980 0 1 {name=l207 sig_type=std_logic lab=VSS}
-T {precharge to vdda - vt from pd release; gate on pdb, so no path to vboost in pd} 1380 1030 0 0 0.2 0.2 {}
+T {precharge to vdda - vt from pd release, and clamp of the 20 pf plate at wake-up; gate on pdb, so no path to vboost in pd} 1380 1030 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1820 980 0 0 {name=MPRCA l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1800 980 0 0 {name=l208 sig_type=std_logic lab=pdb}
 C {lab_pin.sym} 1840 950 0 1 {name=l209 sig_type=std_logic lab=VDDA}
