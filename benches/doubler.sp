@@ -47,7 +47,8 @@ meas tran tplf when plate=0.5 fall=1 td=3.8u
 let ceiling_v = vend
 let drift_mv = (vend - vmid) * 1e3
 let reverse_pc = -qrev / 16 * 1e12
-let reverse_mv = reverse_pc / 8 * 1e3
+* 16 crossings in the window, each on a 20 pF fine plate
+let reverse_mv = reverse_pc / 20 * 1e3
 let plate_edge_ns = (t90r - t10r) * 1e9
 let plate_fall_ns = (t10f - t90f) * 1e9
 let delay_a = tplr - tclkr

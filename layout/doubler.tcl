@@ -46,9 +46,9 @@ set devices {
     core.MNFB  n  4    0.6   1   tfb     tfa     VDDA    VSS
     core.MPFA  p  38.5 0.5   5   VBOOST  tfb     tfa     wfa
     core.MPFB  p  38.5 0.5   5   VBOOST  tfa     tfb     wfb
-    core.MWFA1 p  24   0.5   3   wfa     VBOOST  tfa     wfa
+    core.MWFA1 p  72   0.5   9   wfa     VBOOST  tfa     wfa
     core.MWFA2 p  0.5  2     1   wfa     tfa     VBOOST  wfa
-    core.MWFB1 p  24   0.5   3   wfb     VBOOST  tfb     wfb
+    core.MWFB1 p  72   0.5   9   wfb     VBOOST  tfb     wfb
     core.MWFB2 p  0.5  2     1   wfb     tfb     VBOOST  wfb
     core.MNCA  n  12   0.6   2   tca     tcb     VDDA    VSS
     core.MNCB  n  12   0.6   2   tcb     tca     VDDA    VSS

@@ -76,12 +76,12 @@ C {lab_pin.sym} 1460 290 0 1 {name=l42 sig_type=std_logic lab=tfa}
 C {lab_pin.sym} 1460 350 0 1 {name=l43 sig_type=std_logic lab=VBOOST}
 C {lab_pin.sym} 1460 320 0 1 {name=l44 sig_type=std_logic lab=wfa}
 T {drains the 20 pf plate under 3.6 v at 1.89 v ss and ff, l 0.5: 2 vdda} 1380 370 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1820 320 0 0 {name=MWFA1 l=0.5u w=24u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1820 320 0 0 {name=MWFA1 l=0.5u w=72u ng=9 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1800 320 0 0 {name=l45 sig_type=std_logic lab=VBOOST}
 C {lab_pin.sym} 1840 290 0 1 {name=l46 sig_type=std_logic lab=tfa}
 C {lab_pin.sym} 1840 350 0 1 {name=l47 sig_type=std_logic lab=wfa}
 C {lab_pin.sym} 1840 320 0 1 {name=l48 sig_type=std_logic lab=wfa}
-T {well to top plate: follows a 1 ns edge at low vboost, l 0.5: 2 vdda} 1760 370 0 0 0.2 0.2 {}
+T {well to top plate: follows the 20 pf plate's 1 ns edge at low vboost, l 0.5: 2 vdda} 1760 370 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2200 320 0 0 {name=MWFA2 l=2u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2180 320 0 0 {name=l49 sig_type=std_logic lab=tfa}
 C {lab_pin.sym} 2220 290 0 1 {name=l50 sig_type=std_logic lab=VBOOST}
@@ -100,12 +100,12 @@ C {lab_pin.sym} 700 510 0 1 {name=l58 sig_type=std_logic lab=tfb}
 C {lab_pin.sym} 700 570 0 1 {name=l59 sig_type=std_logic lab=VBOOST}
 C {lab_pin.sym} 700 540 0 1 {name=l60 sig_type=std_logic lab=wfb}
 T {drains the 20 pf plate under 3.6 v at 1.89 v ss and ff, l 0.5: 2 vdda} 620 590 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1060 540 0 0 {name=MWFB1 l=0.5u w=24u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1060 540 0 0 {name=MWFB1 l=0.5u w=72u ng=9 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1040 540 0 0 {name=l61 sig_type=std_logic lab=VBOOST}
 C {lab_pin.sym} 1080 510 0 1 {name=l62 sig_type=std_logic lab=tfb}
 C {lab_pin.sym} 1080 570 0 1 {name=l63 sig_type=std_logic lab=wfb}
 C {lab_pin.sym} 1080 540 0 1 {name=l64 sig_type=std_logic lab=wfb}
-T {well to top plate: follows a 1 ns edge at low vboost, l 0.5: 2 vdda} 1000 590 0 0 0.2 0.2 {}
+T {well to top plate: follows the 20 pf plate's 1 ns edge at low vboost, l 0.5: 2 vdda} 1000 590 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1440 540 0 0 {name=MWFB2 l=2u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 540 0 0 {name=l65 sig_type=std_logic lab=tfb}
 C {lab_pin.sym} 1460 510 0 1 {name=l66 sig_type=std_logic lab=VBOOST}

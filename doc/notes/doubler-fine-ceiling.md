@@ -54,3 +54,35 @@ carried this pair, the largest device voltage was 3.602 V at ff_hot (3.605 V in 
 ss, 1.89 V, -20 C, on MNFB's gate to bulk, over the 3.6 V row. The design went back to the pair of commit 091228d
 (8 pF, drivers of their first width), whose fine ceiling is 3.3591 V at ss_cold on doubler_short as it now starts
 (commit aa1cfd1) and about 3.344 V at ss, 1.71 V, 85 C.
+
+## Second attempt: a sweep against the plate peak
+
+A scratch plate-peak bench took the extracted doubler with the ideal phases of doubler_short, VBOOST held at the top
+bench's highest regulated value through 1 ohm with the 150 pF reservoir, and single decisions after rests, which give
+the peak. It read 11 to 22 mV above the top bench, in the same order: 3.517 against 3.495 V for the 8 pF pair and
+3.615 against 3.602 V for the first attempt at ff_hot. Each row below is the extracted doubler with the fine cap (cN,
+in pF), the drivers scaled as a whole (dK) and the output PMOS width (pW, in um, 21 unless given). Ceiling on
+doubler_short as it now starts, peak on the scratch bench, in V.
+
+| Fine pair | ss_cold | ss, 1.71 V, 85 C | Peak, ff_hot | Peak, ss, 1.89 V, -20 C |
+|---|---|---|---|---|
+| c8-d1 (as it was) | 3.3591 | 3.3441 | 3.5168 | 3.5210 |
+| c8-d2 | 3.3735 | 3.3589 | 3.5713 | 3.5789 |
+| c12-d1 | 3.3688 | 3.3532 | 3.5278 | 3.5304 |
+| c12-d3 (first attempt) | 3.3885 | 3.3757 | 3.6145 | 3.6222 |
+| c12-d3-p42 | 3.3769 | 3.3588 | 3.5359 | 3.5427 |
+| c16-d2-p35 | 3.3810 | 3.3654 | 3.5339 | 3.5390 |
+| c16-d3-p35 | 3.3868 | 3.3722 | 3.5668 | 3.5737 |
+| c20-d2-p35 | 3.3846 | 3.3695 | 3.5402 | 3.5443 |
+| c20-d3-p38.5 | 3.3891 | 3.3750 | 3.5625 | 3.5693 |
+
+Faster drivers cost the most peak for their ceiling (1.5 times the width gave about 9 mV of ceiling for 32 mV of
+peak). A larger cap is cheaper, and a wider output PMOS buys peak back at about 4 mV of ceiling for 35 mV of peak.
+Skewing the rising and falling halves of the driver either dropped the ceiling below 3.33 V or raised the peak at
+ss, 1.89 V, -20 C to 3.67 V or more, so the driver stays balanced. No pair of 8 to 12 pF met both the ceiling and the
+peak.
+
+The larger plate also pulls its top plate further below VSS in the first cycles after the PD release, while VBOOST is
+still under VDDA: the 20 pF pair with the 38.5 um PMOS reached -0.447 V on tfa at ff_hot on the top bench. The fine
+precharge devices, which clamp the plate at VDDA less a threshold, are therefore 8 um in two fingers in place of
+2 um, and the doubler wake bench then reads -0.012 to -0.017 V there.
