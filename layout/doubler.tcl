@@ -16,8 +16,8 @@ set devices {
     drvf.M10  n   3    0.45  1   ngb   ng      VSS     VSS
     drvf.M11  p   6    0.4   1   pgb   pg      VDDA    VDDA
     drvf.M12  n   3    0.45  1   pgb   pg      VSS     VSS
-    drvf.M13  p   120  0.4   12  ph    PD      VDDA    VDDA
-    drvf.M14  p   120  0.4   12  OUT   pg      ph      VDDA
+    drvf.M13  p   120  0.4   12  OUT   PD      ph      VDDA
+    drvf.M14  p   120  0.4   12  ph    pg      VDDA    VDDA
     drvf.M15  n   42   0.45  6   OUT   ng      nf      VSS
     drvf.M16  n   42   0.45  6   nf    PDB     VSS     VSS
     drvf.M17  n   0.5  0.45  1   OUT   PD      VSS     VSS
@@ -35,8 +35,8 @@ set devices {
     drvc.M10  n   3    0.45  1   ngb   ng      VSS     VSS
     drvc.M11  p   6    0.4   1   pgb   pg      VDDA    VDDA
     drvc.M12  n   3    0.45  1   pgb   pg      VSS     VSS
-    drvc.M13  p   120  0.4   12  ph    PD      VDDA    VDDA
-    drvc.M14  p   120  0.4   12  OUT   pg      ph      VDDA
+    drvc.M13  p   120  0.4   12  OUT   PD      ph      VDDA
+    drvc.M14  p   120  0.4   12  ph    pg      VDDA    VDDA
     drvc.M15  n   42   0.45  6   OUT   ng      nf      VSS
     drvc.M16  n   42   0.45  6   nf    PDB     VSS     VSS
     drvc.M17  n   1.5  0.45  1   OUT   PD      VSS     VSS

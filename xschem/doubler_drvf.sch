@@ -84,14 +84,14 @@ C {lab_pin.sym} 2220 320 0 1 {name=l48 sig_type=std_logic lab=VSS}
 T {senses pmos gate} 2140 370 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 540 0 0 {name=M13 l=0.4u w=120u ng=12 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 540 0 0 {name=l49 sig_type=std_logic lab=PD}
-C {lab_pin.sym} 320 510 0 1 {name=l50 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 320 570 0 1 {name=l51 sig_type=std_logic lab=ph}
+C {lab_pin.sym} 320 510 0 1 {name=l50 sig_type=std_logic lab=ph}
+C {lab_pin.sym} 320 570 0 1 {name=l51 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 320 540 0 1 {name=l52 sig_type=std_logic lab=VDDA}
-T {pd header, in series, as m14} 240 590 0 0 0.2 0.2 {}
+T {pd switch on the plate side of m14, as m14: with both off and the plate lifted, ph stays under vdda} 240 590 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 680 540 0 0 {name=M14 l=0.4u w=120u ng=12 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 660 540 0 0 {name=l53 sig_type=std_logic lab=pg}
-C {lab_pin.sym} 700 510 0 1 {name=l54 sig_type=std_logic lab=ph}
-C {lab_pin.sym} 700 570 0 1 {name=l55 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 700 510 0 1 {name=l54 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 700 570 0 1 {name=l55 sig_type=std_logic lab=ph}
 C {lab_pin.sym} 700 540 0 1 {name=l56 sig_type=std_logic lab=VDDA}
 T {140 ohm with m13: a fast plate crossing, where both output pmos conduct backwards} 620 590 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1060 540 0 0 {name=M15 l=0.45u w=42u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
