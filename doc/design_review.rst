@@ -22,9 +22,10 @@ finding now, or the part that is not built yet.
      - The two plates of a pair come from the true and complement outputs of one phase, the XOR of a rising-edge and
        a falling-edge toggle flip-flop, with matched edges. Break-before-make sits only between the PMOS and NMOS
        gates inside each final driver.
-     - The doubler bench, run by hand at ss_cold: a fine-pair ceiling of 3.398 V at 3.4 uA and 4.3 mV of ceiling
-       lost to the edge crossings (``signoff sim signoff/benlift.toml doubler --corner ss_cold``, schematic). The
-       top bench's wake and ripple_low rows at ss_cold.
+     - The doubler bench with the doubler as extracted (commit 63c97c2, ``signoff sim signoff/benlift.toml doubler
+       --corner ss_cold --samples 0`` and the same bench of crossings/crossings.toml): a fine-pair ceiling at 3.4 uA
+       of 3.3859 V with 9.2 mV lost to the edge crossings at ss_cold, 3.3746 V with 19.3 mV at ss, 1.71 V, 85 C and
+       3.3705 V with 21.7 mV at ff, 1.71 V, 85 C. The top bench's wake and ripple_low rows at ss_cold.
    * - R2
      - A skipped decision rested both plates low, back-charging a whole top plate from VBOOST and lifting it to
        about 5 V at the next firing.
@@ -249,3 +250,39 @@ open, the fix is not built yet and the finding stands.
        signoff/pending (doc/notes/bench-stalls.md).
      - The clean-clone CI of commit 6861ccd: every top run, all twelve mismatch samples and the avg run finish, and
        ripple_low_mc, ripple_peak_mc and avg_current (20.81 uA) are met.
+   * - E2
+     - Wake-up at ss, 1.71 V, 85 C was 4.61 us nominal and reached 5.06 us over eight mismatch draws, because the
+       fine pair's ceiling there, 3.343 V on the clkgen-driven doubler bench, sat only about 40 mV over the rising
+       trip. At each plate crossing both top plates pass through about 1.5 VDDA together, so both output PMOS
+       conduct backwards (27.5 mV of ceiling at that crossing, 18 mV at ss_cold).
+     - high
+     - The fine pair has 20 pF a plate in four MIM units, plate drivers three times their first width, output PMOS
+       of 38.5 um in five fingers and 8 um precharge devices, which also clamp the larger plate at wake-up. A sweep
+       of cap, driver and PMOS sizes against the plate peak chose it (doc/notes/doubler-fine-ceiling.md). The
+       clkgen-driven doubler bench reads a 3.3859 V ceiling at ss_cold (3.3583 V before) and 3.3746 V at ss,
+       1.71 V, 85 C (3.343 V before), and the top bench wakes in 2.159, 2.960 and 1.909 us at tt, ss_cold and ff_hot and
+       in 3.510 us at ss, 1.71 V, 85 C (top runs of commit 63c97c2). The largest device voltage is 3.551 V at
+       ff_hot but 3.604 V at ss, 1.89 V, -20 C, over the 3.6 V limit; that crossing stays open in signoff/pending.
+     - fine_ceiling (at least 3.36 V) in signoff/doubler.toml at tt, ss_cold and ff_hot; the top bench's wake and
+       device_voltage rows; ``make wake-slow-hot`` (doc/wake-slow-hot.md).
+   * - E3
+     - At every wake-up the top plates rose up to 0.72 V above their own n-wells, at the PD release and in the first
+       pumping cycles, because the 1/0.5 um bulk switches could not move the wells with 1 ns plate edges. At 85 C
+       that junction conducts and its vertical PNP injects into the substrate.
+     - medium-high
+     - Well-to-plate switches of 72 um (fine) and 60 um (coarse), weak 0.5/2 um well-to-VBOOST switches, a 10 um MIM
+       capacitor from each well to VBOOST, and an NMOS that lifts each well with its plate from the PD release
+       (doc/notes/doubler-wells.md). clkgen holds every plate phase low in power-down and until EN
+       (doc/notes/clkgen-phase-gate.md); lsup, lsdn and rowdrv tie their floating nodes to their rails in reset
+       (doc/notes/pd-entry-shifters.md, doc/notes/rowdrv-tail-xb.md); each plate driver's PD switch sits on the
+       plate side (doc/notes/driver-pd-switch.md). The junction figure for the whole macro is 0.276, 0.250 and
+       0.287 V at tt, ss_cold and ff_hot (top runs of commit 63c97c2), against 0.723, 0.647 and 0.700 V before.
+     - junction_forward on the top bench, doubler_junction on the doubler wake bench.
+   * - E4
+     - The planted circuit fault was an edit of the schematic alone, caught only by LVS; made in both views it
+       passed every row.
+     - medium
+     - The fault wires the fine pair's bulk switches to the other top plate in the schematic and the layout alike,
+       so LVS matches. doubler_junction catches it: 0.851, 0.876 and 0.819 V at tt, ss_cold and ff_hot against
+       0.3 V (a scratch clone with the patch and the 24 um well switches).
+     - signoff run signoff/doubler.toml, fault doubler_bulk_switch_plate.

@@ -15,7 +15,7 @@ pulse. A sequencer gates the pump clock after power-down release and raises READ
 ## Block diagram
 
 ```
- CLK,PD,ROW ─► clkgen ─PFA,PFB,PCA,PCB─► doubler: fine pair 2x8 pF + coarse pair 2x24 pF ─► VBOOST ─┬─ reservoir 150 pF
+ CLK,PD,ROW ─► clkgen ─PFA,PFB,PCA,PCB─► doubler: fine pair 2x20 pF + coarse pair 2x24 pF ─► VBOOST ─┬─ reservoir 150 pF
                 ▲  ▲  │  └─TAPLO──────────────────────────────┐                                   ├─ divider ─FBH,FBL─► comp ◄─ VREF
                EN PUMP└─LPUMP,CLKO                            └──────────────────────────────────►│            │
                 │         │                                                              PUMP ◄────┼────────────┘
@@ -89,15 +89,18 @@ is missed at 2.46 us. `signoff/pending` lists what is not built: the model, the 
 and the model's and the logic's planted faults, with the bench controller's firing count, the comparator's delay
 against its 20 ns budget and the CPU target that is not met. The junction rows (junction_forward on the top bench,
 doubler_junction on a doubler wake bench: the largest forward bias of a PMOS drain or source over its own n-well, at
-most 0.3 V) are open there too. The bulk switches are now sized for the plate edges (doc/notes/doubler-wells.md), and
-the doubler wake bench reads 0.57 to 0.65 V only at the PD release, where PFB and PCB are high in power-down, and
-0.27 V at most after it. The top runs, at 0.65 to 0.72 V, were made before the change.
+most 0.3 V) are met: the doubler's wells follow their plates through wide well-to-plate switches and small well
+capacitors (doc/notes/doubler-wells.md), clkgen holds every plate phase low in power-down and until EN
+(doc/notes/clkgen-phase-gate.md), the shifters and the row driver tie their floating nodes in reset
+(doc/notes/pd-entry-shifters.md, doc/notes/rowdrv-tail-xb.md), and each plate driver's PD switch sits on the plate
+side (doc/notes/driver-pd-switch.md).
 
 The largest device voltage is taken over every device of the macro, and the lowest node over every node, from PD
-release to the end of the power-down tail. The fine top plate peaks when its bottom plate rises: it is 3.495 V at
-ff_hot and 3.504 V at the crossing of ss with 1.89 V and -20 C, with the fine output PMOS at 21 um and the fine
-drivers matched as extracted (doc/notes/doubler-plate-peak.md). The top plates are precharged from PD release, so
-none goes below VSS at wake-up (doc/notes/doubler-precharge.md).
+release to the end of the power-down tail. The fine top plate peaks when its bottom plate rises, and it sets the
+largest device voltage at ff_hot. The fine pair has 20 pF a plate, drivers three times their first width and 38.5 um
+output PMOS, chosen against that peak for a fine ceiling of at least 3.36 V at 1.71 V (doc/notes/doubler-fine-ceiling.md,
+doc/notes/doubler-plate-peak.md). The top plates are precharged from PD release, so none goes below VSS at wake-up
+(doc/notes/doubler-precharge.md).
 
 The rate of change of the VDDA current over the whole on-time, 6 to 7.5 mA/ns, is PD's release, whose edge reaches the
 gates of the four plate drivers' PD headers directly, before READY and while no column resets. From READY on, with
@@ -125,15 +128,16 @@ switches, well capacitors and the four flying capacitors) is drawn by `layout/do
 potential has its own tap ring apart from the VDDA wells, and the plate and VBOOST wires are 2 to 4 um wide. The four
 well capacitors sit above the core, each joined to its well's track by a TopMetal1 strap over the row. The plot is made by
 `doc/plot_layout.py` from the built GDS. `signoff run signoff/doubler.toml` passes DRC, LVS, extraction and its row
-(the fine pair's ceiling at 3.4 uA on ideal plate phases, at least 3.3 V) at the three corners, and catches both
-planted faults (`tests/faults/`: the fine pair's bulk switches wired to the other top plate in the schematic, and
-one well tie drawn to VBOOST in the layout), each by LVS.
+(the fine pair's ceiling at 3.4 uA on ideal plate phases, at least 3.36 V, and the junction figure on the doubler wake
+bench) at the three corners, and catches both planted faults (`tests/faults/`): the fine pair's bulk switches wired
+to the other top plate in the schematic and the layout alike, caught by the junction row, and one well tie drawn to
+VBOOST in the layout, caught by LVS.
 
-| Figure (extracted layout, `signoff run signoff/doubler.toml` and build/extracted/doubler_nf.spice, commit bc2c5a9) | Value |
+| Figure (extracted layout, build/layout/doubler.gds and build/extracted/doubler_nf.spice, commit 63c97c2) | Value |
 |---|---|
-| Area, 561.0 um by 129.5 um (um2) | 72,644 |
-| Wiring capacitance of the fine top plates tfa, tfb (fF) | 74.5, 74.2 |
-| Wiring capacitance of the coarse top plates tca, tcb (fF) | 144.6, 150.0 |
+| Area, 665.3 um by 129.5 um (um2) | 86,156 |
+| Wiring and coupling capacitance of the fine top plates tfa, tfb (fF) | 127.2, 128.0 |
+| Wiring and coupling capacitance of the coarse top plates tca, tcb (fF) | 159.0, 164.7 |
 
 The schematic carries no estimate on the plates, so the top plates gain these capacitances against it.
 

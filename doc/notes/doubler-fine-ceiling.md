@@ -86,3 +86,16 @@ The larger plate also pulls its top plate further below VSS in the first cycles 
 still under VDDA: the 20 pF pair with the 38.5 um PMOS reached -0.447 V on tfa at ff_hot on the top bench. The fine
 precharge devices, which clamp the plate at VDDA less a threshold, are therefore 8 um in two fingers in place of
 2 um, and the doubler wake bench then reads -0.012 to -0.017 V there.
+
+## Fix
+
+The fine pair has 20 pF a plate, four cap_cmim units of 57.75 um, plate drivers three times their first width, output
+PMOS of 38.5 um in five fingers, and precharge devices of 8 um. Its well-to-plate switches are 72 um, so the wells
+follow the larger plates (doc/notes/doubler-wells.md). A larger fine step lengthens the ripple period, so the top
+bench may run to 16 us, as its third firing after READY came after 12 us at ss, 1.89 V, -20 C. On the top bench
+(commit 63c97c2) the wake-up is 2.159, 2.960 and 1.909 us at tt, ss_cold and ff_hot and 3.510 us at ss, 1.71 V,
+85 C, and the largest device voltage is 3.551 V at ff_hot. At ss, 1.89 V, -20 C it is 3.604 V, over the 3.6 V limit:
+the same pair read 3.563 V there before the drivers' PD switch moved to the plate side (doc/notes/driver-pd-switch.md),
+and that difference was not taken apart. The switching PMOS M14 now has its source on VDDA rather than on the node
+between the two devices, which may speed the rising plate, and the plate peak rises as the rising plate leads the
+falling one (doc/notes/doubler-plate-peak.md).
