@@ -54,8 +54,12 @@ build/layout/doubler.gds: layout/doubler.tcl
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc $< </dev/null >build/layout.log 2>&1
 	@test -s $@ -a -s build/layout/doubler.mag || { tail -20 build/layout.log; echo "magic wrote no layout"; exit 1; }
 
+# the logic bench as signoff runs it, both counts zero
 logic-test:
-	$(MAKE) -C logic test
+	@mkdir -p build
+	sh logic/bench.sh >build/logic-test.txt
+	@cat build/logic-test.txt
+	@grep -qx 'fails = 0' build/logic-test.txt && grep -qx 'x_outputs = 0' build/logic-test.txt
 
 deps:
 	$(PYTHON) -m pip install -q -r requirements.txt

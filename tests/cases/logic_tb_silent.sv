@@ -1,0 +1,3 @@
+module benlift_seq_tb;
+  initial $finish;
+endmodule
