@@ -85,8 +85,8 @@ Every locked row that has a bench is met at the three corners and over the twelv
 doubler, and every row of the project's own is met. Every run of CI finished: the regenerative cells carry wire
 loads estimated as a drawn cell would have them, and the bench's VDDA has the chip's 100 pF of decoupling behind its
 0.5 ohm, with the macro's current read at its pin (doc/notes/bench-stalls.md). The wake-up stretch row (2 us at tt)
-is missed at 2.46 us. `signoff/pending` lists what is not built: the model, the sequencer's logic bench and flow,
-and the model's and the logic's planted faults, with the bench controller's firing count, the comparator's delay
+is missed at 2.46 us. `signoff/pending` lists what is not built: the model, the sequencer's flow and the model's
+planted fault, with the bench controller's firing count, the comparator's delay
 against its 20 ns budget and the CPU target that is not met. The junction rows (junction_forward on the top bench,
 doubler_junction on a doubler wake bench: the largest forward bias of a PMOS drain or source over its own n-well, at
 most 0.3 V) are met: the doubler's wells follow their plates through wide well-to-plate switches and small well
@@ -140,6 +140,29 @@ VBOOST in the layout, caught by LVS.
 | Wiring and coupling capacitance of the coarse top plates tca, tcb (fF) | 159.0, 164.7 |
 
 The schematic carries no estimate on the plates, so the top plates gain these capacitances against it.
+
+### Sequencer logic
+
+The logic bench (`logic/bench.sh`, the command bench `logic`) runs two Icarus simulations once, at tt, because no
+analog corner bears on them. The self-checking testbench drives benlift_seq from a behavioural model of clkgen, the
+doubler and the comparator. Each fired decision closes a fixed share of the gap to the pair's ceiling, the comparator
+trips on the low tap with hysteresis until the first skipped rising-edge decision ends the coarse pair and on the
+final tap after that, and LPUMP carries the rising-edge decision, held high through the coarse phase. A reference of
+the intended sequence checks en and ready after every rising edge of the clock: EN after the 10th edge from the
+reset release (two synchroniser edges and the settle count of 8), READY at the 11th edge after LPUMP falls, a run of
+8 fired decisions in HOLD restarting the count, and both outputs low through reset and changing only at a rising
+edge. The scenarios are wake-ups at three model corners, a 300 ns PD from regulation, one false skip at the slow
+corner that restarts the count, PD asserted in each of the five phases (settle, blanking, pump, hold, done) with the
+clock high and low, six LPUMP patterns with known READY edges, and 100 random patterns from a fixed seed, each ended
+by a PD at a random instant. The testbench runs on the RTL and on the synthesised gate netlist on the kit's Verilog
+cells, and `fails` counts the failed checks of both. With the run length equal to the hold count, a restart needs
+every decision of the count to fire, so whether the run counter clears on a skip cannot be seen at the ports.
+
+The reset test starts the gate netlist with every input and flip-flop unknown, asserts rst_n, and counts unknown or
+floating values of en and ready at 89 check times: in reset with the clock and LPUMP unknown, with the clock low and
+running, just after the release, and after each clock edge up to the 40th, past READY. At tt both figures are 0
+(`signoff sim signoff/benlift.toml logic` at commit 7d66a6f, RTL and gate netlist). The planted fault
+(`tests/faults/logic_ready_early.patch`, the hold count one edge short) gives fails = 266 and x_outputs = 0.
 
 ### Simulation cost
 
@@ -216,7 +239,7 @@ power-down leaves the divider closed and its taps at their ratio, and every rele
 | xschem/ | leaf cells, one schematic a cell, with the reason for each size beside the device |
 | layout/ | the Magic script that draws the doubler core, and the script that joins the fingers of its extraction |
 | spice/ | the macro `benlift` above the leaf cells, and the bench's row |
-| logic/ | the sequencer in SystemVerilog, its synthesis script and testbench, and the writer of its SPICE netlist |
+| logic/ | the sequencer in SystemVerilog, its synthesis script, the writer of its SPICE netlist, and the logic bench with its testbench, pump model and reset test |
 | benches/ | ngspice decks, the measurement script of the top bench and the writer of its list of saved nodes |
 | signoff/ | the locked limits, the configuration and the list of open items |
 | crossings/ | the corners at the crossings of the ranges, for block benches outside CI |
@@ -231,7 +254,7 @@ line is SIGNOFF PASS is signed off. Two commands do all the set-up on a fresh ma
 
 ```
 make top     # netlists, the sequencer and the top bench at the typical corner, with doc/top_tt.png
-make test    # the project's own tests: measurement script, netlist writer and the sequencer testbench
+make test    # the project's own tests: measurement script, netlist writer and the logic bench
 ```
 
 `make layout` draws the doubler core with Magic into `build/layout/`, extracts it (`signoff extract`) and joins its
