@@ -85,9 +85,10 @@ Every locked row that has a bench is met at the three corners and over the twelv
 doubler, and every row of the project's own is met. Every run of CI finished: the regenerative cells carry wire
 loads estimated as a drawn cell would have them, and the bench's VDDA has the chip's 100 pF of decoupling behind its
 0.5 ohm, with the macro's current read at its pin (doc/notes/bench-stalls.md). The wake-up stretch row (2 us at tt)
-is missed at 2.46 us. `signoff/pending` lists what is not built: the model, the sequencer's logic bench and flow,
+is missed at 2.46 us. `signoff/pending` lists what is not built: the model, the sequencer's logic bench,
 and the model's and the logic's planted faults, with the bench controller's firing count, the comparator's delay
-against its 20 ns budget and the CPU target that is not met. The junction rows (junction_forward on the top bench,
+against its 20 ns budget, the routed sequencer netlist that the transistor benches do not simulate yet and the CPU
+target that is not met. The junction rows (junction_forward on the top bench,
 doubler_junction on a doubler wake bench: the largest forward bias of a PMOS drain or source over its own n-well, at
 most 0.3 V) are met: the doubler's wells follow their plates through wide well-to-plate switches and small well
 capacitors (doc/notes/doubler-wells.md), clkgen holds every plate phase low in power-down and until EN
@@ -140,6 +141,33 @@ VBOOST in the layout, caught by LVS.
 | Wiring and coupling capacitance of the coarse top plates tca, tcb (fF) | 159.0, 164.7 |
 
 The schematic carries no estimate on the plates, so the top plates gain these capacitances against it.
+
+### Sequencer flow
+
+The sequencer goes through the stock OpenROAD flow for ihp-sg13g2 (`$FLOW_HOME`, run by `flow/run.sh` with
+`flow/config.mk` and `flow/constraint.sdc`), from its RTL to a routed database, in a work folder of its own. The flow
+repairs against the kit's slow and fast Liberty corners, builds the clock tree with clusters of at most 8 sinks, and
+repairs timing after the tree once the port budgets count from the tree's mean arrival. The core is 100 um square, so
+that the power ring fits, and the run uses one thread. The script then times the routed database with the flow's
+extracted parasitics, once at the kit's slow corner (1.08 V, 125 C) and once at its fast corner (1.32 V, -40 C), in a
+session each, with a 5% derate early and late on cells and nets. It prints the worst setup and hold slack of the two
+corners (setup, recovery and the bounds of the constraint file, then hold and removal) and the violations, which are
+the detailed router's remaining DRC violations plus the nets that fail the antenna check after its last repair.
+
+The clock is CLKL at 20 MHz. The sequencer gates it itself (clock = clk | ready), and ready must reach the gate while
+clk is still high, so the constraint file bounds it to half a period less 1 ns (doc/notes/flow-clock-gate.md). rst_n
+and lpump are asynchronous and enter through two flip-flops each, so they are bounded to 5 ns and have no hold check.
+en and ready have 10 ns of the period outside.
+
+| Figure (routed database, commit 9cfa6b1, `signoff sim signoff/benlift.toml flow`) | Limit | Value |
+|---|---|---|
+| Worst setup slack, slow and fast (ns) | at least 0 | 4.130 (slow, the 5 ns bound on rst_n) |
+| Worst hold slack, slow and fast (ns) | at least 0 | 0.098 (fast, removal at a count register) |
+| Routing and antenna violations | at most 0 | 0 |
+
+The routed block has 75 cells besides the fillers, two of them hold buffers. The run took 76 s of wall time and 81 s of
+CPU time (62 s user, 19 s system) on the 8-core AMD EPYC machine while other jobs ran, and the router converged in
+four iterations.
 
 ### Simulation cost
 
@@ -217,6 +245,7 @@ power-down leaves the divider closed and its taps at their ratio, and every rele
 | layout/ | the Magic script that draws the doubler core, and the script that joins the fingers of its extraction |
 | spice/ | the macro `benlift` above the leaf cells, and the bench's row |
 | logic/ | the sequencer in SystemVerilog, its synthesis script and testbench, and the writer of its SPICE netlist |
+| flow/ | the sequencer's stock OpenROAD flow: its script, configuration and constraints, and the timing at both corners |
 | benches/ | ngspice decks, the measurement script of the top bench and the writer of its list of saved nodes |
 | signoff/ | the locked limits, the configuration and the list of open items |
 | crossings/ | the corners at the crossings of the ranges, for block benches outside CI |
@@ -225,8 +254,8 @@ power-down leaves the divider closed and its taps at their ratio, and every rele
 
 ## Set-up and use
 
-The project needs the tools of this machine's image: ngspice 45, xschem, Magic, Yosys, Icarus Verilog, the IHP SG13G2 kit
-under `$PDK_ROOT`, and `signoff`, the sign-off command that judges every row. Only a run of `signoff run` whose last
+The project needs the tools of this machine's image: ngspice 45, xschem, Magic, Yosys, Icarus Verilog, OpenROAD and
+KLayout with OpenROAD-flow-scripts under `$FLOW_HOME`, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command that judges every row. Only a run of `signoff run` whose last
 line is SIGNOFF PASS is signed off. Two commands do all the set-up on a fresh machine:
 
 ```
