@@ -8,8 +8,8 @@ set devices {
     drvf.M2   p   15   0.4   2   pg    ngb     VDDA    VDDA
     drvf.M3   n   0.9  0.45  1   pg    IN      pgx     VSS
     drvf.M4   n   0.9  0.45  1   pgx   ngb     VSS     VSS
-    drvf.M5   p   2.25 0.4   1   ngx   IN      VDDA    VDDA
-    drvf.M6   p   2.25 0.4   1   ng    pgb     ngx     VDDA
+    drvf.M5   p   2.55 0.4   1   ngx   IN      VDDA    VDDA
+    drvf.M6   p   2.55 0.4   1   ng    pgb     ngx     VDDA
     drvf.M7   n   6    0.45  1   ng    IN      VSS     VSS
     drvf.M8   n   6    0.45  1   ng    pgb     VSS     VSS
     drvf.M9   p   6    0.4   1   ngb   ng      VDDA    VDDA

@@ -34,13 +34,13 @@ C {lab_pin.sym} 1460 70 0 1 {name=l14 sig_type=std_logic lab=pgx}
 C {lab_pin.sym} 1460 130 0 1 {name=l15 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1460 100 0 1 {name=l16 sig_type=std_logic lab=VSS}
 T {nand stack, as m3} 1380 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1820 100 0 0 {name=M5 l=0.4u w=2.25u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1820 100 0 0 {name=M5 l=0.4u w=2.55u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1800 100 0 0 {name=l17 sig_type=std_logic lab=IN}
 C {lab_pin.sym} 1840 70 0 1 {name=l18 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 1840 130 0 1 {name=l19 sig_type=std_logic lab=ngx}
 C {lab_pin.sym} 1840 100 0 1 {name=l20 sig_type=std_logic lab=VDDA}
 T {slow pull-up, set against m3: narrower, the rising plate leads and its peak at 1.89 v, -20 c passes 3.6 v} 1760 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2200 100 0 0 {name=M6 l=0.4u w=2.25u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2200 100 0 0 {name=M6 l=0.4u w=2.55u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2180 100 0 0 {name=l21 sig_type=std_logic lab=pgb}
 C {lab_pin.sym} 2220 70 0 1 {name=l22 sig_type=std_logic lab=ngx}
 C {lab_pin.sym} 2220 130 0 1 {name=l23 sig_type=std_logic lab=ng}
