@@ -261,8 +261,9 @@ open, the fix is not built yet and the finding stands.
        of cap, driver and PMOS sizes against the plate peak chose it (doc/notes/doubler-fine-ceiling.md). The
        clkgen-driven doubler bench reads a 3.3859 V ceiling at ss_cold (3.3583 V before) and 3.3746 V at ss,
        1.71 V, 85 C (3.343 V before), and the top bench wakes in 2.159, 2.960 and 1.909 us at tt, ss_cold and ff_hot and
-       in 3.510 us at ss, 1.71 V, 85 C (top runs of commit 63c97c2). The largest device voltage is 3.551 V at
-       ff_hot but 3.604 V at ss, 1.89 V, -20 C, over the 3.6 V limit; that crossing stays open in signoff/pending.
+       in 3.510 us at ss, 1.71 V, 85 C (top runs of commit 63c97c2). The fine driver's M5 and M6 are 2.55 um, so
+       the rising plate leads the falling one by at most 0.23 ns and the largest device voltage is 3.561 V at ss,
+       1.89 V, -20 C and 3.552 V at ff_hot (top runs of commit 89dcf17, doc/notes/driver-pd-switch.md).
      - fine_ceiling (at least 3.36 V) in signoff/doubler.toml at tt, ss_cold and ff_hot; the top bench's wake and
        device_voltage rows; ``make wake-slow-hot`` (doc/wake-slow-hot.md).
    * - E3

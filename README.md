@@ -99,7 +99,9 @@ The largest device voltage is taken over every device of the macro, and the lowe
 release to the end of the power-down tail. The fine top plate peaks when its bottom plate rises, and it sets the
 largest device voltage at ff_hot. The fine pair has 20 pF a plate, drivers three times their first width and 38.5 um
 output PMOS, chosen against that peak for a fine ceiling of at least 3.36 V at 1.71 V (doc/notes/doubler-fine-ceiling.md,
-doc/notes/doubler-plate-peak.md). The top plates are precharged from PD release, so none goes below VSS at wake-up
+doc/notes/doubler-plate-peak.md). The pull-up of the fine driver's final NMOS gate is set so that the rising plate
+leads the falling one by at most 0.23 ns, which keeps the peak at 3.561 V at ss, 1.89 V, -20 C
+(doc/notes/driver-pd-switch.md). The top plates are precharged from PD release, so none goes below VSS at wake-up
 (doc/notes/doubler-precharge.md).
 
 The rate of change of the VDDA current over the whole on-time, 6 to 7.5 mA/ns, is PD's release, whose edge reaches the

@@ -62,3 +62,6 @@ The wider PMOS also loads the other top plate with more gate capacitance, and at
 The runs named here are `signoff sim signoff/benlift.toml BENCH --corner CORNER --samples 0 --out build/runs/NAME`.
 Those named d11 ran on the working tree with the 12 um PMOS alone, those named d10 at commit 37528cc (12 um and the
 precharge), and those named e22 at commit 38291eb (21 um, the 0.75 um pull-up and the precharge).
+
+With the drivers three times wider and the PD switch moved to the plate side, the skew grew back to 0.39 ns and the
+peak to 3.604 V at ss, 1.89 V, -20 C. M5 and M6 of the fine driver are now 2.55 um (doc/notes/driver-pd-switch.md).

@@ -41,6 +41,6 @@ gave these figures.
 M5 and M6 of the fine driver are now 2.55 um in both views. The top bench reads 3.561 V at that crossing, and 3.483,
 3.468 and 3.552 V at tt, ss_cold and ff_hot, with wake-up unchanged to the nanosecond and the junction figure 0.268,
 0.267, 0.289 and 0.270 V (top runs m255-tt, m255-ss_cold, m255-ff_hot and, on crossings/crossings.toml, m255-hc, of
-the tree of commit 758e9cd with the change). The fine ceiling at ss_cold on ideal plate phases went from 3.389 to
+the circuit of commit 89dcf17). The fine ceiling at ss_cold on ideal plate phases went from 3.389 to
 3.385 V (`signoff run signoff/doubler.toml` on the same tree). A wider output PMOS drains the plate faster but lowers
 the peak by 10 mV only and loads the other plate, which then forward-biases its well by 0.309 V, so it was not taken.
