@@ -91,7 +91,7 @@ def test_bad_parameter_file_fails(name):
 
 def test_parameter_out_of_range_fails(tmp_path):
     values = json.loads((CASES / "params.json").read_text())
-    values["output_f"] = 1.5e-9
+    values["output_f"] = -1.5e-10
     with pytest.raises(params.ParameterError):
         params.check(values)
     values["output_f"] = math.nan
