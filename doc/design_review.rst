@@ -38,8 +38,8 @@ finding now, or the part that is not built yet.
      - high
      - One transfer per decision, decisions at both clock edges, a ROW edge forces a decision, and a fine pair
        (2 x 8 pF) regulates while a coarse pair (2 x 24 pF) helps only during wake-up, on a 150 pF reservoir.
-     - The top bench's droop, recover and ripple_peak rows at ff_hot. The model's frame of rows at every ripple
-       phase is not built yet.
+     - The top bench's droop, recover and ripple_peak rows at ff_hot. The model bench's rows model_droop and
+       model_recover over a row at 50 phases of the ripple and a frame of 512 rows, at every corner (doc/model.md).
    * - R4
      - The top bench took the level as a 0.5 us mean of a sawtooth with a longer period, and the recovery as the
        last upward crossing, so about half the runs would read a false recovery.

@@ -3,11 +3,10 @@
 import math
 import re
 import sys
-from pathlib import Path
 
 import numpy as np
 
-from .spice import ROOT, SimulationError
+from .spice import ROOT
 
 sys.path.insert(0, str(ROOT / "benches"))
 from measure_top import MeasureError, crossings, load  # noqa: E402

@@ -85,9 +85,9 @@ Every locked row that has a bench is met at the three corners and over the twelv
 doubler, and every row of the project's own is met. Every run of CI finished: the regenerative cells carry wire
 loads estimated as a drawn cell would have them, and the bench's VDDA has the chip's 100 pF of decoupling behind its
 0.5 ohm, with the macro's current read at its pin (doc/notes/bench-stalls.md). The wake-up stretch row (2 us at tt)
-is missed at 2.46 us. `signoff/pending` lists what is not built: the model, the sequencer's logic bench and flow,
-and the model's and the logic's planted faults, with the bench controller's firing count, the comparator's delay
-against its 20 ns budget and the CPU target that is not met. The junction rows (junction_forward on the top bench,
+is missed at 2.46 us. `signoff/pending` lists what is not built: the sequencer's logic bench and flow and the
+logic's planted fault, with the bench controller's firing count, the comparator's delay against its 20 ns budget and
+the CPU target that is not met. The junction rows (junction_forward on the top bench,
 doubler_junction on a doubler wake bench: the largest forward bias of a PMOS drain or source over its own n-well, at
 most 0.3 V) are met: the doubler's wells follow their plates through wide well-to-plate switches and small well
 capacitors (doc/notes/doubler-wells.md), clkgen holds every plate phase low in power-down and until EN
@@ -117,6 +117,20 @@ below 3.6 V. The crossings of the specification's ranges (doc/crossings.md, `mak
 commits listed there) meet every row that their benches print. The thinnest margin is the wake-up at ss, 1.71 V and 85 C, 4.61 us against
 5 us, where the fine pair alone takes 2.4 us from the low tap to the trip; the largest device voltage there is
 3.504 V, at ss, 1.89 V and -20 C.
+
+### Behavioural model
+
+The model in `model/` follows the macro edge by edge from PD release: each fired pump decision moves a packet of charge
+toward its pair's ceiling, the comparator sees VBOOST through the divider's lagging taps and switches after its
+delay, and the sequencer counts as its SystemVerilog does. The command bench `model` measures every parameter at the
+corner with seven short block decks, the doubler as extracted, and runs the macro on transistors from PD release to
+READY with the top deck's circuit and stimulus. In the runs of commit 1c6aa1a the model's wake-up time was within
+0.04% of the transistors' at the three corners (2.1581 against 2.1589 us at tt, limit 15%). From READY the model
+takes a row reset at 50 phases of one ripple period and a frame of 512 rows at 78 kHz. Its worst droop (31 to 48 mV),
+longest recovery (35 to 36 ns), lowest and highest output over the frame and its VDDA current over the frame are rows
+of the project's own. doc/model.md gives the equations, the deck behind each parameter and the figures at each
+corner, and `tests/faults/reservoir_one_unit.patch` is the circuit slip that the model's droop catches. The bench
+took 186 to 289 CPU seconds a corner, most of it in the transistor run to READY.
 
 ### Drawn doubler
 
@@ -221,6 +235,7 @@ power-down leaves the divider closed and its taps at their ratio, and every rele
 | signoff/ | the locked limits, the configuration and the list of open items |
 | crossings/ | the corners at the crossings of the ranges, for block benches outside CI |
 | doc/ | the review table, design notes and plots |
+| model/ | the behavioural model, the measurements of its block decks and its command bench |
 | tests/ | pytest tests of the project's own scripts, and their inputs |
 
 ## Set-up and use
