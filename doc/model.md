@@ -121,10 +121,9 @@ it, the block decks 44, 46 and 49 s, and the model itself 2 s.
 
 ## Fault
 
-`tests/faults/reservoir_one_unit.patch` places the reservoir as one 15 pF unit, a slip of the schematic's
-multiplier. The row deck then gives a C_out of 21.6 pF at tt, a fine transfer moves the model's output about seven
-times as far, and its worst droop is 160 mV against the 100 mV of model_droop, which the fault entry of
-`signoff/benlift.toml` names. The run was the bench at tt in a clone of commit 19e444d with the parameter bounds of
-1c6aa1a and the patch applied; its
-other figures were a wake-up of 1.358 us in the model and 1.459 us on transistors, a range of 307 mV over the frame
-and a lowest output of 3.237 V. The fault was not run at ss_cold and ff_hot.
+`tests/faults/reservoir_one_unit.patch` places the reservoir as one 15 pF unit, a slip of the schematic's multiplier.
+The row deck then gives a C_out of 21.6 pF at tt, a fine transfer moves the model's output about seven times as far,
+and its worst droop is 160 mV against the 100 mV of model_droop, which the fault entry of `signoff/benlift.toml`
+names. The run was the bench at tt in a clone of commit 19e444d with the parameter bounds of 1c6aa1a and the patch
+applied; its other figures were a wake-up of 1.358 us in the model and 1.459 us on transistors, a range of 307 mV
+over the frame and a lowest output of 3.237 V. The fault was not run at ss_cold and ff_hot.
