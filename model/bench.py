@@ -89,7 +89,8 @@ def wake_events(data, vdd, vddl):
                                      ("ready", "v(ready)", vddl / 2, True)):
         after = [t for t in edges(name, level, rising) if t > release]
         if not after:
-            raise blocks.ExtractionError(f"{name} never {'rises' if rising else 'falls'} after PD release in the macro's run")
+            way = "rises" if rising else "falls"
+            raise blocks.ExtractionError(f"{name} never {way} after PD release in the macro's run")
         events[key] = after[0] - release
     return events
 

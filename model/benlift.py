@@ -59,7 +59,8 @@ class Macro:
 
     def __init__(self, p):
         self.p = p
-        self.fine = Pair(p["fine_ceiling_v"], p["fine_transfer_f"], p["fine_rested_ceiling_v"], p["fine_rested_transfer_f"])
+        self.fine = Pair(p["fine_ceiling_v"], p["fine_transfer_f"],
+                         p["fine_rested_ceiling_v"], p["fine_rested_transfer_f"])
         self.coarse = Pair(p["coarse_ceiling_v"], p["coarse_transfer_f"])
         self.comparator = Comparator(p)
         self.half = p["clock_period_s"] / 2

@@ -279,11 +279,11 @@ def lag(data, deck_text, ratio_high, ratio_low):
             for index in range(1, len(v)):
                 middle = (v[index] + v[index - 1]) / 2
                 slow[index] = slow[index - 1] + (middle - slow[index - 1]) * factors[index - 1]
-            lead = (v - slow)[chosen]
-            if not np.any(lead):
+            gap = (v - slow)[chosen]
+            if not np.any(gap):
                 continue
-            share = float(np.dot(lead, deficit[chosen]) / np.dot(lead, lead))
-            error = float(np.sum((share * lead - deficit[chosen]) ** 2))
+            share = float(np.dot(gap, deficit[chosen]) / np.dot(gap, gap))
+            error = float(np.sum((share * gap - deficit[chosen]) ** 2))
             if best is None or error < best[0]:
                 best = (error, share, constant)
         if best is None or best[1] < 0:
