@@ -265,7 +265,8 @@ open, the fix is not built yet and the finding stands.
        the rising plate leads the falling one by at most 0.23 ns and the largest device voltage is 3.561 V at ss,
        1.89 V, -20 C and 3.552 V at ff_hot (top runs of commit 89dcf17, doc/notes/driver-pd-switch.md).
      - fine_ceiling (at least 3.36 V) in signoff/doubler.toml at tt, ss_cold and ff_hot; the top bench's wake and
-       device_voltage rows; ``make wake-slow-hot`` (doc/wake-slow-hot.md).
+       device_voltage rows; ``make wake-slow-hot`` (doc/wake-slow-hot.md: ten samples at ss, 1.71 V, 85 C wake in
+       3.46 to 3.71 us on the circuit of commit 89dcf17).
    * - E3
      - At every wake-up the top plates rose up to 0.72 V above their own n-wells, at the PD release and in the first
        pumping cycles, because the 1/0.5 um bulk switches could not move the wells with 1 ns plate edges. At 85 C
