@@ -115,10 +115,12 @@ closed switch settled on its node, integrated over all frequencies.
 
 The regulation spread (doc/regulation-spread.md, `make spread`, 30 samples a corner, schematic) puts the falling
 trip at 3.295 to 3.296 V with a 3 sigma of 18 mV, 77 to 78 mV above the 3.2 V edge, and the rising trip 278 to 279 mV
-below 3.6 V. The crossings of the specification's ranges (doc/crossings.md, `make crossings` benches run at the
-commits listed there) meet every row that their benches print. The thinnest margin is the wake-up at ss, 1.71 V and 85 C, 4.61 us against
-5 us, where the fine pair alone takes 2.4 us from the low tap to the trip; the largest device voltage there is
-3.504 V, at ss, 1.89 V and -20 C.
+below 3.6 V. The crossings of the specification's ranges (doc/crossings.md, `make crossings` on the circuit of commit 89dcf17)
+meet every row that their benches print except the wake-up stretch row, which is judged at tt alone. At every
+crossing the clkgen-driven doubler bench puts the fine ceiling at 3.366 V or more, and the top bench puts the largest
+device voltage at 3.561 V or less, the lowest node at -0.247 V or more and the junction figure at 0.296 V or less.
+The slowest wake-up is 3.56 us at ss, 1.71 V and 85 C, and ten mismatch samples there take 3.46 to 3.71 us
+(doc/wake-slow-hot.md, `make wake-slow-hot`), against 4.61 us nominal before the fine pair was enlarged.
 
 ### Behavioural model
 

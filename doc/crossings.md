@@ -5,7 +5,7 @@ crossings/crossings.toml (`signoff sim crossings/crossings.toml BENCH --corner C
 schematic netlists with the doubler as extracted, no mismatch. A cell that reads as an error is a run that
 gave no figure.
 
-The table was assembled from runs of that command into build/crossings, made by hand bench by bench as the circuit settled, on the tree of these commits: rowdrv at ae1c398; clkgen and wake at b4c8a13; comp at 6343602; doubler at 38291eb, before the precharge gate moved from VDDA to PDB, which that bench holds high only for its first 20 ns; pd, top and spread at 81db463. No bench's netlist changed between its run and 81db463 except the doubler's, as said.
+The runs were made by `make crossings` on the circuit of commit 89dcf17. The configuration of commit 51d42f0 did not parse, which stopped 39 of the 48 runs with an error, and those were repeated with the same command on commit dcdf8ae, whose circuit is that of 89dcf17.
 
 | Corner | Process | VDDA (V) | Temperature (C) | Passives |
 |---|---|---|---|---|
@@ -20,86 +20,86 @@ The table was assembled from runs of that command into build/crossings, made by 
 
 | Corner | Figures |
 |---|---|
-| ss_hivdd_cold | tck=4.205e-07, tpf=4.2302e-07, ttap=7.222e-07, tlp=1.0218e-06, tra=1.2035e-06, trb=1.7465e-06, trc=1.92e-06, trd=2.0955e-06, tpa=1.2227e-06, tpb=1.7729e-06, tpc=1.9479e-06, tpd=2.0979e-06, iclk=-1.8509e-06, ipd=-1.9608e-09, forced_a=1, forced_b=1, forced_c=1, forced_d=1, swing_a=1.028, swing_b=1.0418, swing_c=1.0241, swing_d=1.0423, row_pf_a_ns=19.158, row_pf_b_ns=26.394, row_pf_c_ns=27.917, row_pf_d_ns=2.389, clk_to_pf_ns=2.5218, taplo_clear_ns=722.2, lpump_fall_ns=1021.8, clock_ua=1.8509 and 1 more |
-| ff_lovdd_hot | tck=4.205e-07, tpf=4.2313e-07, ttap=7.2234e-07, tlp=1.0219e-06, tra=1.2035e-06, trb=1.7465e-06, trc=1.92e-06, trd=2.0955e-06, tpa=1.2228e-06, tpb=1.7731e-06, tpc=1.9479e-06, tpd=2.098e-06, iclk=-1.7724e-06, ipd=-3.6519e-09, forced_a=1, forced_b=1, forced_c=1, forced_d=1, swing_a=1.0276, swing_b=1.0399, swing_c=1.0234, swing_d=1.0416, row_pf_a_ns=19.255, row_pf_b_ns=26.577, row_pf_c_ns=27.938, row_pf_d_ns=2.457, clk_to_pf_ns=2.6247, taplo_clear_ns=722.34, lpump_fall_ns=1021.9, clock_ua=1.7724 and 1 more |
-| ss_lovdd_hot | tck=4.205e-07, tpf=4.2414e-07, ttap=7.23e-07, tlp=1.0224e-06, tra=1.2035e-06, trb=1.7465e-06, trc=1.92e-06, trd=2.0955e-06, tpa=1.2236e-06, tpb=1.774e-06, tpc=1.9489e-06, tpd=2.0989e-06, iclk=-1.6985e-06, ipd=-2.2067e-09, forced_a=1, forced_b=1, forced_c=1, forced_d=1, swing_a=1.0278, swing_b=1.0426, swing_c=1.0244, swing_d=1.0422, row_pf_a_ns=20.115, row_pf_b_ns=27.536, row_pf_c_ns=28.877, row_pf_d_ns=3.369, clk_to_pf_ns=3.6373, taplo_clear_ns=723, lpump_fall_ns=1022.4, clock_ua=1.6985 and 1 more |
-| ff_hivdd_cold | tck=4.205e-07, tpf=4.223e-07, ttap=7.2174e-07, tlp=1.0214e-06, tra=1.2035e-06, trb=1.7465e-06, trc=1.92e-06, trd=2.0955e-06, tpa=1.2221e-06, tpb=1.7722e-06, tpc=1.9473e-06, tpd=2.0973e-06, iclk=-1.9528e-06, ipd=-2.001e-09, forced_a=1, forced_b=1, forced_c=1, forced_d=1, swing_a=1.0279, swing_b=1.0406, swing_c=1.0236, swing_d=1.0421, row_pf_a_ns=18.55, row_pf_b_ns=25.743, row_pf_c_ns=27.254, row_pf_d_ns=1.763, clk_to_pf_ns=1.8043, taplo_clear_ns=721.74, lpump_fall_ns=1021.4, clock_ua=1.9528 and 1 more |
-| ss_bcs | tck=4.205e-07, tpf=4.235e-07, ttap=7.2249e-07, tlp=1.022e-06, tra=1.2035e-06, trb=1.7465e-06, trc=1.92e-06, trd=2.0955e-06, tpa=1.223e-06, tpb=1.7733e-06, tpc=1.9484e-06, tpd=2.0983e-06, iclk=-1.5797e-06, ipd=-1.8101e-09, forced_a=1, forced_b=1, forced_c=1, forced_d=1, swing_a=1.0348, swing_b=1.052, swing_c=1.0296, swing_d=1.0515, row_pf_a_ns=19.548, row_pf_b_ns=26.833, row_pf_c_ns=28.356, row_pf_d_ns=2.825, clk_to_pf_ns=2.9955, taplo_clear_ns=722.49, lpump_fall_ns=1022, clock_ua=1.5797 and 1 more |
-| ff_wcs | tck=4.205e-07, tpf=4.228e-07, ttap=7.2212e-07, tlp=1.0217e-06, tra=1.2035e-06, trb=1.7465e-06, trc=1.92e-06, trd=2.0955e-06, tpa=1.2225e-06, tpb=1.7728e-06, tpc=1.9476e-06, tpd=2.0977e-06, iclk=-2.0984e-06, ipd=-3.8818e-09, forced_a=1, forced_b=1, forced_c=1, forced_d=1, swing_a=1.0236, swing_b=1.0343, swing_c=1.0204, swing_d=1.0358, row_pf_a_ns=18.981, row_pf_b_ns=26.255, row_pf_c_ns=27.648, row_pf_d_ns=2.168, clk_to_pf_ns=2.2985, taplo_clear_ns=722.12, lpump_fall_ns=1021.7, clock_ua=2.0984 and 1 more |
+| ss_hivdd_cold | tck=4.205e-07, tpf=4.236e-07, ttap=7.2268e-07, tlp=1.0223e-06, tra=1.2035e-06, trb=1.7465e-06, trc=1.92e-06, trd=2.0955e-06, tpa=1.223e-06, tpb=1.7735e-06, tpc=1.9483e-06, tpd=2.0985e-06, iclk=-1.8517e-06, ipd=-2.927e-09, forced_a=1, forced_b=1, forced_c=1, forced_d=1, swing_a=1.0288, swing_b=1.0366, swing_c=1.0274, swing_d=1.0388, row_pf_a_ns=19.51, row_pf_b_ns=26.998, row_pf_c_ns=28.266, row_pf_d_ns=3.029, clk_to_pf_ns=3.1014, taplo_clear_ns=722.68, lpump_fall_ns=1022.3, clock_ua=1.8517 and 1 more |
+| ff_lovdd_hot | tck=4.205e-07, tpf=4.2361e-07, ttap=7.2272e-07, tlp=1.0223e-06, tra=1.2035e-06, trb=1.7465e-06, trc=1.92e-06, trd=2.0955e-06, tpa=1.2231e-06, tpb=1.7736e-06, tpc=1.9482e-06, tpd=2.0985e-06, iclk=-1.773e-06, ipd=-4.836e-09, forced_a=1, forced_b=1, forced_c=1, forced_d=1, swing_a=1.0271, swing_b=1.0329, swing_c=1.0257, swing_d=1.0357, row_pf_a_ns=19.556, row_pf_b_ns=27.115, row_pf_c_ns=28.216, row_pf_d_ns=3.02, clk_to_pf_ns=3.1082, taplo_clear_ns=722.72, lpump_fall_ns=1022.3, clock_ua=1.773 and 1 more |
+| ss_lovdd_hot | tck=4.205e-07, tpf=4.2503e-07, ttap=7.2371e-07, tlp=1.0231e-06, tra=1.2035e-06, trb=1.7465e-06, trc=1.92e-06, trd=2.0955e-06, tpa=1.2242e-06, tpb=1.7749e-06, tpc=1.9494e-06, tpd=2.0998e-06, iclk=-1.7002e-06, ipd=-3.3949e-09, forced_a=1, forced_b=1, forced_c=1, forced_d=1, swing_a=1.028, swing_b=1.0351, swing_c=1.0263, swing_d=1.0373, row_pf_a_ns=20.67, row_pf_b_ns=28.44, row_pf_c_ns=29.421, row_pf_d_ns=4.317, clk_to_pf_ns=4.5303, taplo_clear_ns=723.71, lpump_fall_ns=1023.1, clock_ua=1.7002 and 1 more |
+| ff_hivdd_cold | tck=4.205e-07, tpf=4.2262e-07, ttap=7.22e-07, tlp=1.0217e-06, tra=1.2035e-06, trb=1.7465e-06, trc=1.92e-06, trd=2.0955e-06, tpa=1.2222e-06, tpb=1.7726e-06, tpc=1.9474e-06, tpd=2.0976e-06, iclk=-1.9539e-06, ipd=-2.7017e-09, forced_a=1, forced_b=1, forced_c=1, forced_d=1, swing_a=1.028, swing_b=1.0351, swing_c=1.0266, swing_d=1.0376, row_pf_a_ns=18.739, row_pf_b_ns=26.103, row_pf_c_ns=27.431, row_pf_d_ns=2.147, clk_to_pf_ns=2.1154, taplo_clear_ns=722, lpump_fall_ns=1021.7, clock_ua=1.9539 and 1 more |
+| ss_bcs | tck=4.205e-07, tpf=4.2411e-07, ttap=7.23e-07, tlp=1.0225e-06, tra=1.2035e-06, trb=1.7465e-06, trc=1.92e-06, trd=2.0955e-06, tpa=1.2234e-06, tpb=1.774e-06, tpc=1.9487e-06, tpd=2.099e-06, iclk=-1.5805e-06, ipd=-2.6098e-09, forced_a=1, forced_b=1, forced_c=1, forced_d=1, swing_a=1.0364, swing_b=1.0451, swing_c=1.0341, swing_d=1.0464, row_pf_a_ns=19.926, row_pf_b_ns=27.48, row_pf_c_ns=28.714, row_pf_d_ns=3.511, clk_to_pf_ns=3.612, taplo_clear_ns=723, lpump_fall_ns=1022.5, clock_ua=1.5805 and 1 more |
+| ff_wcs | tck=4.205e-07, tpf=4.2328e-07, ttap=7.225e-07, tlp=1.0221e-06, tra=1.2035e-06, trb=1.7465e-06, trc=1.92e-06, trd=2.0955e-06, tpa=1.2228e-06, tpb=1.7733e-06, tpc=1.9479e-06, tpd=2.0982e-06, iclk=-2.0981e-06, ipd=-5.2455e-09, forced_a=1, forced_b=1, forced_c=1, forced_d=1, swing_a=1.023, swing_b=1.0283, swing_c=1.0227, swing_d=1.0315, row_pf_a_ns=19.276, row_pf_b_ns=26.78, row_pf_c_ns=27.932, row_pf_d_ns=2.715, clk_to_pf_ns=2.7771, taplo_clear_ns=722.5, lpump_fall_ns=1022.1, clock_ua=2.0981 and 1 more |
 
 ## doubler
 
 | Corner | Figures |
 |---|---|
-| ss_hivdd_cold | vend=3.7092, vmid=3.7081, qrev=-3.1875e-12, t10r=3.8261e-06, t90r=3.8272e-06, t90f=3.8011e-06, t10f=3.8021e-06, tclkr=3.8205e-06, tclkf=3.8455e-06, tplr=3.8268e-06, tplf=3.8018e-06, ceiling_v=3.7092, drift_mv=1.06, reverse_pc=0.19922, reverse_mv=24.903, plate_edge_ns=1.105, plate_fall_ns=1.01, clk_to_plate_ns=6.31, clk_to_plate_fall_ns=0 |
-| ff_lovdd_hot | vend=3.3348, vmid=3.3349, qrev=-4.2718e-12, t10r=3.8261e-06, t90r=3.8274e-06, t90f=3.801e-06, t10f=3.8022e-06, tclkr=3.8205e-06, tclkf=3.8455e-06, tplr=3.827e-06, tplf=3.8018e-06, ceiling_v=3.3348, drift_mv=-0.159, reverse_pc=0.26699, reverse_mv=33.373, plate_edge_ns=1.244, plate_fall_ns=1.211, clk_to_plate_ns=6.494, clk_to_plate_fall_ns=0 |
-| ss_lovdd_hot | vend=3.343, vmid=3.3435, qrev=-3.5225e-12, t10r=3.8286e-06, t90r=3.8302e-06, t90f=3.8034e-06, t10f=3.805e-06, tclkr=3.8205e-06, tclkf=3.8455e-06, tplr=3.8297e-06, tplf=3.8044e-06, ceiling_v=3.343, drift_mv=-0.542, reverse_pc=0.22016, reverse_mv=27.52, plate_edge_ns=1.674, plate_fall_ns=1.56, clk_to_plate_ns=9.197, clk_to_plate_fall_ns=0 |
-| ff_hivdd_cold | vend=3.6944, vmid=3.694, qrev=-4.3133e-12, t10r=3.8244e-06, t90r=3.8252e-06, t90f=3.8496e-06, t10f=3.8002e-06, tclkr=3.8205e-06, tclkf=3.8455e-06, tplr=3.825e-06, tplf=3.8501e-06, ceiling_v=3.6944, drift_mv=0.319, reverse_pc=0.26958, reverse_mv=33.698, plate_edge_ns=0.814, plate_fall_ns=-49.435, clk_to_plate_ns=4.47, clk_to_plate_fall_ns=4.606 |
-| ss_bcs | vend=3.3503, vmid=3.3504, qrev=-2.2122e-12, t10r=3.8273e-06, t90r=3.8286e-06, t90f=3.8024e-06, t10f=3.8036e-06, tclkr=3.8205e-06, tclkf=3.8455e-06, tplr=3.8282e-06, tplf=3.8031e-06, ceiling_v=3.3503, drift_mv=-0.103, reverse_pc=0.13826, reverse_mv=17.283, plate_edge_ns=1.319, plate_fall_ns=1.169, clk_to_plate_ns=7.668, clk_to_plate_fall_ns=0 |
-| ff_wcs | vend=3.6955, vmid=3.6944, qrev=-5.2251e-12, t10r=3.8253e-06, t90r=3.8264e-06, t90f=3.8001e-06, t10f=3.8012e-06, tclkr=3.8205e-06, tclkf=3.8455e-06, tplr=3.8261e-06, tplf=3.8009e-06, ceiling_v=3.6955, drift_mv=1.176, reverse_pc=0.32657, reverse_mv=40.821, plate_edge_ns=1.078, plate_fall_ns=1.069, clk_to_plate_ns=5.556, clk_to_plate_fall_ns=0 |
+| ss_hivdd_cold | vend=3.7402, vmid=3.7401, qrev=-5.969e-12, t10r=3.8006e-06, t90r=3.8013e-06, t90f=3.8255e-06, t10f=3.8262e-06, tclkr=3.8205e-06, tclkf=3.8455e-06, tplr=3.801e-06, tplf=3.826e-06, ceiling_v=3.7402, drift_mv=0.09, reverse_pc=0.37306, reverse_mv=18.653, plate_edge_ns=0.699, plate_fall_ns=0.714, clk_to_plate_ns=0, clk_to_plate_fall_ns=5.483 |
+| ff_lovdd_hot | vend=3.3664, vmid=3.3664, qrev=-9.4724e-12, t10r=3.8007e-06, t90r=3.8015e-06, t90f=3.8255e-06, t10f=3.8264e-06, tclkr=3.8205e-06, tclkf=3.8455e-06, tplr=3.8012e-06, tplf=3.8261e-06, ceiling_v=3.3664, drift_mv=-0.005, reverse_pc=0.59202, reverse_mv=29.601, plate_edge_ns=0.83, plate_fall_ns=0.871, clk_to_plate_ns=0, clk_to_plate_fall_ns=5.62 |
+| ss_lovdd_hot | vend=3.37, vmid=3.3701, qrev=-9.1009e-12, t10r=3.8029e-06, t90r=3.8039e-06, t90f=3.8277e-06, t10f=3.8288e-06, tclkr=3.8205e-06, tclkf=3.8455e-06, tplr=3.8035e-06, tplf=3.8284e-06, ceiling_v=3.37, drift_mv=-0.049, reverse_pc=0.56881, reverse_mv=28.44, plate_edge_ns=1.022, plate_fall_ns=1.112, clk_to_plate_ns=0, clk_to_plate_fall_ns=7.933 |
+| ff_hivdd_cold | vend=3.732, vmid=3.732, qrev=-7.4432e-12, t10r=3.8493e-06, t90r=3.8498e-06, t90f=3.824e-06, t10f=3.8246e-06, tclkr=3.8205e-06, tclkf=3.8455e-06, tplr=3.8496e-06, tplf=3.8244e-06, ceiling_v=3.732, drift_mv=0.006, reverse_pc=0.4652, reverse_mv=23.26, plate_edge_ns=0.538, plate_fall_ns=0.563, clk_to_plate_ns=4.066, clk_to_plate_fall_ns=3.87 |
+| ss_bcs | vend=3.3796, vmid=3.3796, qrev=-4.6013e-12, t10r=3.8016e-06, t90r=3.8024e-06, t90f=3.8265e-06, t10f=3.8274e-06, tclkr=3.8205e-06, tclkf=3.8455e-06, tplr=3.802e-06, tplf=3.8271e-06, ceiling_v=3.3796, drift_mv=0, reverse_pc=0.28758, reverse_mv=14.379, plate_edge_ns=0.822, plate_fall_ns=0.843, clk_to_plate_ns=0, clk_to_plate_fall_ns=6.571 |
+| ff_wcs | vend=3.7291, vmid=3.7289, qrev=-1.0786e-11, t10r=3.8502e-06, t90r=3.8007e-06, t90f=3.8249e-06, t10f=3.8256e-06, tclkr=3.8205e-06, tclkf=3.8455e-06, tplr=3.8004e-06, tplf=3.8254e-06, ceiling_v=3.7291, drift_mv=0.159, reverse_pc=0.6741, reverse_mv=33.705, plate_edge_ns=-49.496, plate_fall_ns=0.754, clk_to_plate_ns=0, clk_to_plate_fall_ns=4.868 |
 
 ## comp
 
 | Corner | Figures |
 |---|---|
-| ss_hivdd_cold | tup=6.1758e-06, tdn=1.4189e-05, vup=1.2013, vdn=1.1986, itail_start=3.1143e-06, itail_end=2.4063e-06, iavg=-6.9168e-06, vtrip_v=3.2999, hyst_mv=7.5213, i_ua=6.9168, startup_ratio=1.2942, tpd_up=3.0155e-06, tpd_dn=3.0162e-06, delay_dn_ns=16.154, delay_ns=16.154, delay_up_ns=15.528 |
-| ff_lovdd_hot | tup=6.2062e-06, tdn=1.4299e-05, vup=1.2015, vdn=1.1978, itail_start=4.8456e-06, itail_end=4.1205e-06, iavg=-1.2155e-05, vtrip_v=3.299, hyst_mv=10.428, i_ua=12.155, startup_ratio=1.176, tpd_up=3.0119e-06, tpd_dn=3.012e-06, delay_dn_ns=11.975, delay_ns=11.975, delay_up_ns=11.874 |
-| ss_lovdd_hot | tup=6.217e-06, tdn=1.4295e-05, vup=1.2016, vdn=1.1978, itail_start=3.9631e-06, itail_end=3.1414e-06, iavg=-9.1642e-06, vtrip_v=3.2992, hyst_mv=10.549, i_ua=9.1642, startup_ratio=1.2616, tpd_up=3.015e-06, tpd_dn=3.0151e-06, delay_dn_ns=15.106, delay_ns=15.106, delay_up_ns=14.996 |
-| ff_hivdd_cold | tup=6.1747e-06, tdn=1.4186e-05, vup=1.2013, vdn=1.1986, itail_start=3.7599e-06, itail_end=3.1733e-06, iavg=-9.2433e-06, vtrip_v=3.2999, hyst_mv=7.436, i_ua=9.2433, startup_ratio=1.1849, tpd_up=3.0121e-06, tpd_dn=3.0127e-06, delay_dn_ns=12.663, delay_ns=12.663, delay_up_ns=12.107 |
-| ss_bcs | tup=6.1655e-06, tdn=1.4222e-05, vup=1.2012, vdn=1.1983, itail_start=3.8999e-06, itail_end=3.2395e-06, iavg=-9.2797e-06, vtrip_v=3.2994, hyst_mv=7.997, i_ua=9.2797, startup_ratio=1.2038, tpd_up=3.0129e-06, tpd_dn=3.0133e-06, delay_dn_ns=13.321, delay_ns=13.321, delay_up_ns=12.936 |
-| ff_wcs | tup=6.2354e-06, tdn=1.4246e-05, vup=1.2018, vdn=1.1982, itail_start=3.9085e-06, itail_end=3.074e-06, iavg=-9.1068e-06, vtrip_v=3.2999, hyst_mv=9.9302, i_ua=9.1068, startup_ratio=1.2715, tpd_up=3.0145e-06, tpd_dn=3.015e-06, delay_dn_ns=15.049, delay_ns=15.049, delay_up_ns=14.538 |
+| ss_hivdd_cold | tup=6.1918e-06, tdn=1.421e-05, vup=1.2014, vdn=1.1984, itail_start=3.1146e-06, itail_end=2.4063e-06, iavg=-6.9168e-06, vtrip_v=3.2998, hyst_mv=8.2885, i_ua=6.9168, startup_ratio=1.2944, tpd_up=3.023e-06, tpd_dn=3.0243e-06, delay_dn_ns=24.31, delay_ns=24.31, delay_up_ns=22.988 |
+| ff_lovdd_hot | tup=6.2111e-06, tdn=1.4304e-05, vup=1.2016, vdn=1.1977, itail_start=4.8445e-06, itail_end=4.1205e-06, iavg=-1.2155e-05, vtrip_v=3.299, hyst_mv=10.626, i_ua=12.155, startup_ratio=1.1757, tpd_up=3.0164e-06, tpd_dn=3.0171e-06, delay_dn_ns=17.112, delay_ns=17.112, delay_up_ns=16.419 |
+| ss_lovdd_hot | tup=6.2295e-06, tdn=1.4306e-05, vup=1.2017, vdn=1.1977, itail_start=3.9618e-06, itail_end=3.1414e-06, iavg=-9.1642e-06, vtrip_v=3.2992, hyst_mv=11.052, i_ua=9.1642, startup_ratio=1.2612, tpd_up=3.0227e-06, tpd_dn=3.0234e-06, delay_dn_ns=23.367, delay_ns=23.367, delay_up_ns=22.653 |
+| ff_hivdd_cold | tup=6.1825e-06, tdn=1.4194e-05, vup=1.2014, vdn=1.1985, itail_start=3.76e-06, itail_end=3.1733e-06, iavg=-9.2432e-06, vtrip_v=3.2999, hyst_mv=7.7687, i_ua=9.2432, startup_ratio=1.1849, tpd_up=3.0166e-06, tpd_dn=3.0178e-06, delay_dn_ns=17.822, delay_ns=17.822, delay_up_ns=16.625 |
+| ss_bcs | tup=6.1747e-06, tdn=1.4231e-05, vup=1.2013, vdn=1.1983, itail_start=3.8998e-06, itail_end=3.2395e-06, iavg=-9.2797e-06, vtrip_v=3.2994, hyst_mv=8.36, i_ua=9.2797, startup_ratio=1.2038, tpd_up=3.0182e-06, tpd_dn=3.0191e-06, delay_dn_ns=19.126, delay_ns=19.126, delay_up_ns=18.19 |
+| ff_wcs | tup=6.2456e-06, tdn=1.4258e-05, vup=1.2018, vdn=1.1981, itail_start=3.9082e-06, itail_end=3.074e-06, iavg=-9.1068e-06, vtrip_v=3.2999, hyst_mv=10.395, i_ua=9.1068, startup_ratio=1.2714, tpd_up=3.0212e-06, tpd_dn=3.0228e-06, delay_dn_ns=22.763, delay_ns=22.763, delay_up_ns=21.186 |
 
 ## rowdrv
 
 | Corner | Figures |
 |---|---|
-| ss_hivdd_cold | trow_r=2.005e-07, tg_r=2.0574e-07, trow_f=7.005e-07, tg_f=7.047e-07, qb=-4.1635e-12, qls=6.918e-14, rise_ns=5.2414, fall_ns=4.2022, q_pc=4.1635, q_shift_pc=0.06918, vdev_max_v=3.3839, vnode_min_v=-0.083987 |
-| ff_lovdd_hot | trow_r=2.005e-07, tg_r=2.0479e-07, trow_f=7.005e-07, tg_f=7.0461e-07, qb=-3.5972e-12, qls=7.6809e-14, rise_ns=4.291, fall_ns=4.1143, q_pc=3.5972, q_shift_pc=0.076809, vdev_max_v=3.3843, vnode_min_v=-0.084379 |
-| ss_lovdd_hot | trow_r=2.005e-07, tg_r=2.0702e-07, trow_f=7.005e-07, tg_f=7.0613e-07, qb=-4.2057e-12, qls=7.2421e-14, rise_ns=6.5209, fall_ns=5.6268, q_pc=4.2057, q_shift_pc=0.072421, vdev_max_v=3.3715, vnode_min_v=-0.071507 |
-| ff_hivdd_cold | trow_r=2.005e-07, tg_r=2.0386e-07, trow_f=7.005e-07, tg_f=7.0355e-07, qb=-3.5529e-12, qls=7.4046e-14, rise_ns=3.357, fall_ns=3.0476, q_pc=3.5528, q_shift_pc=0.074046, vdev_max_v=3.3992, vnode_min_v=-0.099246 |
-| ss_bcs | trow_r=2.005e-07, tg_r=2.0528e-07, trow_f=7.005e-07, tg_f=7.0446e-07, qb=-3.5358e-12, qls=7.192e-14, rise_ns=4.7782, fall_ns=3.9609, q_pc=3.5358, q_shift_pc=0.07192, vdev_max_v=3.3633, vnode_min_v=-0.063162 |
-| ff_wcs | trow_r=2.005e-07, tg_r=2.0521e-07, trow_f=7.005e-07, tg_f=7.0494e-07, qb=-4.2223e-12, qls=7.4205e-14, rise_ns=4.7114, fall_ns=4.4434, q_pc=4.2223, q_shift_pc=0.074205, vdev_max_v=3.4095, vnode_min_v=-0.10951 |
+| ss_hivdd_cold | trow_r=2.005e-07, tg_r=2.0575e-07, trow_f=7.005e-07, tg_f=7.0471e-07, qb=-4.1653e-12, qls=7.0127e-14, rise_ns=5.2499, fall_ns=4.2139, q_pc=4.1653, q_shift_pc=0.070127, vdev_max_v=3.3835, vnode_min_v=-0.083578 |
+| ff_lovdd_hot | trow_r=2.005e-07, tg_r=2.048e-07, trow_f=7.005e-07, tg_f=7.0463e-07, qb=-3.5989e-12, qls=7.7723e-14, rise_ns=4.2991, fall_ns=4.1262, q_pc=3.5989, q_shift_pc=0.077723, vdev_max_v=3.383, vnode_min_v=-0.083084 |
+| ss_lovdd_hot | trow_r=2.005e-07, tg_r=2.0703e-07, trow_f=7.005e-07, tg_f=7.0614e-07, qb=-4.2076e-12, qls=7.3443e-14, rise_ns=6.5328, fall_ns=5.6434, q_pc=4.2076, q_shift_pc=0.073443, vdev_max_v=3.3712, vnode_min_v=-0.07123 |
+| ff_hivdd_cold | trow_r=2.005e-07, tg_r=2.0386e-07, trow_f=7.005e-07, tg_f=7.0356e-07, qb=-3.5544e-12, qls=7.4972e-14, rise_ns=3.3627, fall_ns=3.0559, q_pc=3.5544, q_shift_pc=0.074972, vdev_max_v=3.3986, vnode_min_v=-0.098629 |
+| ss_bcs | trow_r=2.005e-07, tg_r=2.0529e-07, trow_f=7.005e-07, tg_f=7.0447e-07, qb=-3.5376e-12, qls=7.2907e-14, rise_ns=4.7871, fall_ns=3.9723, q_pc=3.5376, q_shift_pc=0.072906, vdev_max_v=3.3633, vnode_min_v=-0.063153 |
+| ff_wcs | trow_r=2.005e-07, tg_r=2.0522e-07, trow_f=7.005e-07, tg_f=7.0496e-07, qb=-4.2242e-12, qls=7.5119e-14, rise_ns=4.7192, fall_ns=4.4552, q_pc=4.2242, q_shift_pc=0.075119, vdev_max_v=3.4084, vnode_min_v=-0.10847 |
 
 ## pd
 
 | Corner | Figures |
 |---|---|
-| ss_hivdd_cold | q_vdda=-1.0322e-14, q_vddl=-4.0811e-16, rowg_max=8.9245e-08, vboost_max=2.451e-06, ready_max=4.8292e-07, i_na=0.8383 |
-| ff_lovdd_hot | q_vdda=-6.6628e-14, q_vddl=-1.2495e-15, rowg_max=8.0679e-08, vboost_max=6.6866e-06, ready_max=5.2043e-07, i_na=5.3029 |
-| ss_lovdd_hot | q_vdda=-1.1657e-14, q_vddl=-5.3397e-16, rowg_max=6.6678e-08, vboost_max=1.5065e-05, ready_max=4.281e-07, i_na=0.95245 |
-| ff_hivdd_cold | q_vdda=-3.454e-14, q_vddl=-4.8882e-16, rowg_max=1.3655e-07, vboost_max=7.9333e-07, ready_max=6.7185e-07, i_na=2.7366 |
-| ss_bcs | q_vdda=-1.4095e-14, q_vddl=-4.0528e-16, rowg_max=9.4236e-08, vboost_max=2.3455e-06, ready_max=5.1407e-07, i_na=1.1328 |
-| ff_wcs | q_vdda=-1.0018e-13, q_vddl=-1.2818e-15, rowg_max=1.1036e-07, vboost_max=7.6053e-06, ready_max=7.1407e-07, i_na=7.9268 |
+| ss_hivdd_cold | q_vdda=-1.6082e-14, q_vddl=-4.0896e-16, rowg_max=3.4563e-08, vboost_max=0.00042593, ready_max=4.8577e-07, vboost_held=3.2983, fbh_held=1.2, t_empty=8.1949e-07, vboost_end=6.5729e-05, foot_end=-1.7575e-08, i_na=1.2883, t_empty_us=0.81949 |
+| ff_lovdd_hot | q_vdda=-6.6636e-14, q_vddl=-1.2503e-15, rowg_max=3.6869e-08, vboost_max=0.0013259, ready_max=4.8647e-07, vboost_held=3.2981, fbh_held=1.2, t_empty=9.8201e-07, vboost_end=0.00012391, foot_end=4.1935e-07, i_na=5.3036, t_empty_us=0.98201 |
+| ss_lovdd_hot | q_vdda=-1.7118e-14, q_vddl=-5.3497e-16, rowg_max=4.9917e-09, vboost_max=0.0079362, ready_max=4.007e-07, vboost_held=3.2987, fbh_held=1.2, t_empty=1.4944e-06, vboost_end=0.00018267, foot_end=-1.0961e-08, i_na=1.3791, t_empty_us=1.4944 |
+| ff_hivdd_cold | q_vdda=-3.1362e-14, q_vddl=-4.8757e-16, rowg_max=7.564e-08, vboost_max=0.00041279, ready_max=5.4936e-07, vboost_held=3.2981, fbh_held=1.2, t_empty=5.3641e-07, vboost_end=4.6578e-05, foot_end=-1.9149e-08, i_na=2.4883, t_empty_us=0.53641 |
+| ss_bcs | q_vdda=-1.9227e-14, q_vddl=-4.0572e-16, rowg_max=3.6879e-08, vboost_max=0.00030274, ready_max=4.627e-07, vboost_held=3.2985, fbh_held=1.2, t_empty=8.9586e-07, vboost_end=6.0383e-05, foot_end=-2.6332e-08, i_na=1.5338, t_empty_us=0.89586 |
+| ff_wcs | q_vdda=-9.8061e-14, q_vddl=-1.2831e-15, rowg_max=5.4734e-08, vboost_max=0.0015055, ready_max=6.5504e-07, vboost_held=3.2982, fbh_held=1.2, t_empty=9.4803e-07, vboost_end=0.00013249, foot_end=3.9997e-07, i_na=7.7613, t_empty_us=0.94803 |
 
 ## wake
 
 | Corner | Figures |
 |---|---|
-| ss_hivdd_cold | vdda_up=1.89, vddl_up=1.08, i_pd=-1.25e-10, t_pd=2.005e-07, t_vddls=2.2099e-07, t_rstn=3.9402e-07, t_en=8.6361e-07, t_ready=1.564e-06, en_pd_v=1.0217e-10, ready_pd_v=4.5066e-10, ready_high_v=0.052315, ready_low_v=-0.0042433, t_vddls_ns=20.49, t_rstn_ns=193.51, ready_glitches=0, ready_excursion_v=0.052315, t_en_us=0.66311, t_ready_us=1.3635, i_pd_na=0.125 |
-| ff_lovdd_hot | vdda_up=1.71, vddl_up=1.32, i_pd=-9.1127e-10, t_pd=2.005e-07, t_vddls=2.0613e-07, t_rstn=3.3981e-07, t_en=8.1192e-07, t_ready=1.5621e-06, en_pd_v=8.3988e-08, ready_pd_v=6.625e-08, ready_high_v=0.047343, ready_low_v=-0.0032762, t_vddls_ns=5.6259, t_rstn_ns=139.31, ready_glitches=0, ready_excursion_v=0.047343, t_en_us=0.61141, t_ready_us=1.3616, i_pd_na=0.91127 |
-| ss_lovdd_hot | vdda_up=1.71, vddl_up=1.08, i_pd=-8.2798e-10, t_pd=2.005e-07, t_vddls=2.1768e-07, t_rstn=4.1402e-07, t_en=9.1359e-07, t_ready=1.564e-06, en_pd_v=9.6669e-09, ready_pd_v=9.3255e-09, ready_high_v=0.048915, ready_low_v=-0.0055354, t_vddls_ns=17.181, t_rstn_ns=213.52, ready_glitches=0, ready_excursion_v=0.048915, t_en_us=0.71309, t_ready_us=1.3635, i_pd_na=0.82798 |
-| ff_hivdd_cold | vdda_up=1.89, vddl_up=1.32, i_pd=-8.7004e-10, t_pd=2.005e-07, t_vddls=2.0591e-07, t_rstn=3.258e-07, t_en=8.1168e-07, t_ready=1.5618e-06, en_pd_v=3.4502e-11, ready_pd_v=-4.9873e-11, ready_high_v=0.052899, ready_low_v=-0.0023889, t_vddls_ns=5.4069, t_rstn_ns=125.3, ready_glitches=0, ready_excursion_v=0.052899, t_en_us=0.61117, t_ready_us=1.3613, i_pd_na=0.87004 |
-| ss_bcs | vdda_up=1.71, vddl_up=1.08, i_pd=-1.2439e-10, t_pd=2.005e-07, t_vddls=2.1784e-07, t_rstn=3.3868e-07, t_en=8.1354e-07, t_ready=1.564e-06, en_pd_v=5.7883e-10, ready_pd_v=1.0105e-09, ready_high_v=0.06525, ready_low_v=-0.003841, t_vddls_ns=17.343, t_rstn_ns=138.18, ready_glitches=0, ready_excursion_v=0.06525, t_en_us=0.61304, t_ready_us=1.3634, i_pd_na=0.12439 |
-| ff_wcs | vdda_up=1.89, vddl_up=1.32, i_pd=-9.1348e-10, t_pd=2.005e-07, t_vddls=2.0711e-07, t_rstn=4.0026e-07, t_en=8.6189e-07, t_ready=1.562e-06, en_pd_v=7.7573e-08, ready_pd_v=6.3199e-08, ready_high_v=0.038148, ready_low_v=-0.003613, t_vddls_ns=6.6079, t_rstn_ns=199.75, ready_glitches=0, ready_excursion_v=0.038148, t_en_us=0.66139, t_ready_us=1.3615, i_pd_na=0.91348 |
+| ss_hivdd_cold | vdda_up=1.89, vddl_up=1.08, i_pd=-1.2633e-10, t_pd=2.005e-07, t_vddls=2.2232e-07, t_rstn=4.1676e-07, t_en=9.1366e-07, t_ready=1.564e-06, en_pd_v=-9.4921e-11, ready_pd_v=4.4942e-10, ready_high_v=0.052313, ready_low_v=-0.0040961, t_vddls_ns=21.814, t_rstn_ns=216.26, ready_glitches=0, ready_excursion_v=0.052313, t_en_us=0.71316, t_ready_us=1.3635, i_pd_na=0.12633 |
+| ff_lovdd_hot | vdda_up=1.71, vddl_up=1.32, i_pd=-9.1969e-10, t_pd=2.005e-07, t_vddls=2.0615e-07, t_rstn=3.4918e-07, t_en=8.1194e-07, t_ready=1.5621e-06, en_pd_v=8.3789e-08, ready_pd_v=6.6211e-08, ready_high_v=0.047346, ready_low_v=-0.0032749, t_vddls_ns=5.6454, t_rstn_ns=148.68, ready_glitches=0, ready_excursion_v=0.047346, t_en_us=0.61143, t_ready_us=1.3616, i_pd_na=0.91969 |
+| ss_lovdd_hot | vdda_up=1.71, vddl_up=1.08, i_pd=-8.3838e-10, t_pd=2.005e-07, t_vddls=2.1839e-07, t_rstn=4.3677e-07, t_en=9.1366e-07, t_ready=1.564e-06, en_pd_v=1.3509e-08, ready_pd_v=9.0805e-09, ready_high_v=0.048914, ready_low_v=-0.0055834, t_vddls_ns=17.884, t_rstn_ns=236.26, ready_glitches=0, ready_excursion_v=0.048914, t_en_us=0.71315, t_ready_us=1.3635, i_pd_na=0.83838 |
+| ff_hivdd_cold | vdda_up=1.89, vddl_up=1.32, i_pd=-8.7225e-10, t_pd=2.005e-07, t_vddls=2.0595e-07, t_rstn=3.3306e-07, t_en=8.1169e-07, t_ready=1.5618e-06, en_pd_v=-6.5425e-10, ready_pd_v=-5.9591e-11, ready_high_v=0.052897, ready_low_v=-0.0023916, t_vddls_ns=5.4466, t_rstn_ns=132.55, ready_glitches=0, ready_excursion_v=0.052897, t_en_us=0.61119, t_ready_us=1.3613, i_pd_na=0.87225 |
+| ss_bcs | vdda_up=1.71, vddl_up=1.08, i_pd=-1.2711e-10, t_pd=2.005e-07, t_vddls=2.189e-07, t_rstn=3.5891e-07, t_en=8.636e-07, t_ready=1.564e-06, en_pd_v=-5.2933e-10, ready_pd_v=3.8085e-10, ready_high_v=0.065248, ready_low_v=-0.0038068, t_vddls_ns=18.398, t_rstn_ns=158.4, ready_glitches=0, ready_excursion_v=0.065248, t_en_us=0.66309, t_ready_us=1.3635, i_pd_na=0.12711 |
+| ff_wcs | vdda_up=1.89, vddl_up=1.32, i_pd=-9.2045e-10, t_pd=2.005e-07, t_vddls=2.0713e-07, t_rstn=4.1037e-07, t_en=9.1191e-07, t_ready=1.562e-06, en_pd_v=7.7601e-08, ready_pd_v=6.3156e-08, ready_high_v=0.038149, ready_low_v=-0.003613, t_vddls_ns=6.6278, t_rstn_ns=209.86, ready_glitches=0, ready_excursion_v=0.038149, t_en_us=0.71141, t_ready_us=1.3615, i_pd_na=0.92045 |
 
 ## spread
 
 | Corner | Figures |
 |---|---|
-| ss_hivdd_cold | t_rise=6.8094e-05, t_fall=0.00011344, trip_rise_v=3.3023, trip_fall_v=3.2962, hyst_mv=6.147 |
-| ff_lovdd_hot | t_rise=6.8133e-05, t_fall=0.00011412, trip_rise_v=3.3025, trip_fall_v=3.2935, hyst_mv=9.009 |
-| ss_lovdd_hot | t_rise=6.8189e-05, t_fall=0.00011409, trip_rise_v=3.3027, trip_fall_v=3.2936, hyst_mv=9.097 |
-| ff_hivdd_cold | t_rise=6.8075e-05, t_fall=0.00011343, trip_rise_v=3.3023, trip_fall_v=3.2962, hyst_mv=6.04 |
-| ss_bcs | t_rise=6.7982e-05, t_fall=0.00011367, trip_rise_v=3.3019, trip_fall_v=3.2953, hyst_mv=6.622 |
-| ff_wcs | t_rise=6.8346e-05, t_fall=0.00011376, trip_rise_v=3.3034, trip_fall_v=3.295, hyst_mv=8.407 |
+| ss_hivdd_cold | t_rise=6.8104e-05, t_fall=0.00011345, trip_rise_v=3.3024, trip_fall_v=3.2962, hyst_mv=6.223 |
+| ff_lovdd_hot | t_rise=6.8125e-05, t_fall=0.00011412, trip_rise_v=3.3025, trip_fall_v=3.2935, hyst_mv=8.971 |
+| ss_lovdd_hot | t_rise=6.8192e-05, t_fall=0.00011409, trip_rise_v=3.3027, trip_fall_v=3.2936, hyst_mv=9.123 |
+| ff_hivdd_cold | t_rise=6.8074e-05, t_fall=0.00011344, trip_rise_v=3.3023, trip_fall_v=3.2962, hyst_mv=6.057 |
+| ss_bcs | t_rise=6.7988e-05, t_fall=0.00011368, trip_rise_v=3.3019, trip_fall_v=3.2952, hyst_mv=6.686 |
+| ff_wcs | t_rise=6.8339e-05, t_fall=0.00011377, trip_rise_v=3.3033, trip_fall_v=3.2949, hyst_mv=8.423 |
 
 ## top
 
 | Corner | Figures |
 |---|---|
-| ss_hivdd_cold | ready_pulses_early=0, t_ready_us=2.3094, ready_excursion_v=0.096363, level_v=3.3231, ripple_period_us=2.535, ready_err_pct=0.04676, droop_mv=42.527, recover_ns=39.962, reset_err_mv=1.5567, reset_worst_column=61, vmin_v=3.2806, vmax_v=3.3421, bias_ratio=1.0406, vdda_peak_ma=6.18, vdda_slew_ma_ns=7.4525, vdda_peak_ready_ma=0.71296, vdda_slew_ready_ma_ns=1.3244, tail_discharge_us=0.84034, tail_ready_v=1.1392e-11, tail_rowg_v=-8.637e-06, t_entry_us=9.2737, vdev_max_v=3.5043, vdev_devices=519, vnode_min_v=-0.26386, tail_node_min_v=-0.25147 |
-| ff_lovdd_hot | ready_pulses_early=0, t_ready_us=3.7587, ready_excursion_v=0.050212, level_v=3.3118, ripple_period_us=0.98254, ready_err_pct=0.046028, droop_mv=34.325, recover_ns=120.5, reset_err_mv=2.6801, reset_worst_column=61, vmin_v=3.2775, vmax_v=3.3216, bias_ratio=1.0535, vdda_peak_ma=5.1988, vdda_slew_ma_ns=6.9513, vdda_peak_ready_ma=0.43499, vdda_slew_ready_ma_ns=1.0259, tail_discharge_us=0.99493, tail_ready_v=9.1315e-08, tail_rowg_v=-1.1918e-05, t_entry_us=6.8058, vdev_max_v=3.3924, vdev_devices=519, vnode_min_v=-0.1714, tail_node_min_v=-0.16925 |
-| ss_lovdd_hot | ready_pulses_early=0, t_ready_us=4.61, ready_excursion_v=0.048549, level_v=3.3112, ripple_period_us=1.2945, ready_err_pct=0.071008, droop_mv=32.112, recover_ns=121.96, reset_err_mv=1.8502, reset_worst_column=61, vmin_v=3.2791, vmax_v=3.3207, bias_ratio=1.0106, vdda_peak_ma=3.8167, vdda_slew_ma_ns=5.0422, vdda_peak_ready_ma=0.30624, vdda_slew_ready_ma_ns=0.61016, tail_discharge_us=1.5637, tail_ready_v=8.0507e-09, tail_rowg_v=-9.6811e-06, t_entry_us=8.6587, vdev_max_v=3.3768, vdev_devices=519, vnode_min_v=-0.20927, tail_node_min_v=-0.20927 |
-| ff_hivdd_cold | ready_pulses_early=0, t_ready_us=1.9582, ready_excursion_v=0.07389, level_v=3.3197, ripple_period_us=1.0749, ready_err_pct=0.3096, droop_mv=34.937, recover_ns=10.351, reset_err_mv=2.3373, reset_worst_column=61, vmin_v=3.2847, vmax_v=3.3419, bias_ratio=1.1297, vdda_peak_ma=8.4186, vdda_slew_ma_ns=9.1159, vdda_peak_ready_ma=0.93797, vdda_slew_ready_ma_ns=1.9882, tail_discharge_us=0.53702, tail_ready_v=3.0529e-11, tail_rowg_v=-1.0276e-05, t_entry_us=5.9082, vdev_max_v=3.4989, vdev_devices=519, vnode_min_v=-0.24732, tail_node_min_v=-0.24732 |
-| ss_bcs | ready_pulses_early=0, t_ready_us=3.4595, ready_excursion_v=0.069034, level_v=3.3125, ripple_period_us=0.67567, ready_err_pct=0.12221, droop_mv=32.031, recover_ns=84.444, reset_err_mv=2.3428, reset_worst_column=61, vmin_v=3.2804, vmax_v=3.3222, bias_ratio=1.008, vdda_peak_ma=4.4845, vdda_slew_ma_ns=6.1032, vdda_peak_ready_ma=0.39591, vdda_slew_ready_ma_ns=0.99848, tail_discharge_us=0.90676, tail_ready_v=1.2077e-11, tail_rowg_v=-9.8987e-06, t_entry_us=6.4817, vdev_max_v=3.3751, vdev_devices=519, vnode_min_v=-0.25863, tail_node_min_v=-0.25863 |
-| ff_wcs | ready_pulses_early=0, t_ready_us=2.1586, ready_excursion_v=0.10587, level_v=3.3203, ripple_period_us=2.5117, ready_err_pct=0.45252, droop_mv=42.147, recover_ns=35.132, reset_err_mv=1.8464, reset_worst_column=61, vmin_v=3.2782, vmax_v=3.3428, bias_ratio=1.114, vdda_peak_ma=6.88, vdda_slew_ma_ns=7.422, vdda_peak_ready_ma=0.72943, vdda_slew_ready_ma_ns=1.5079, tail_discharge_us=0.96879, tail_ready_v=6.3126e-08, tail_rowg_v=-9.9808e-06, t_entry_us=10.121, vdev_max_v=3.4995, vdev_devices=519, vnode_min_v=-0.18825, tail_node_min_v=-0.18825 |
+| ss_hivdd_cold | ready_pulses_early=0, t_ready_us=2.1094, ready_excursion_v=0.097888, level_v=3.3265, ripple_period_us=3.9454, ready_err_pct=0.65277, droop_mv=51.349, recover_ns=15.749, reset_err_mv=1.5923, reset_worst_column=61, vmin_v=3.2752, vmax_v=3.3554, bias_ratio=1.0372, vdda_peak_ma=5.7548, vdda_slew_ma_ns=6.3708, vdda_peak_ready_ma=1.5609, vdda_slew_ready_ma_ns=2.1832, tail_discharge_us=0.8504, tail_ready_v=1.1428e-11, tail_rowg_v=-7.8102e-06, t_entry_us=14.128, vdev_max_v=3.5614, vdev_devices=552, vnode_min_v=-0.24671, tail_node_min_v=-0.23292, vjunction_max_v=0.26956 |
+| ff_lovdd_hot | ready_pulses_early=0, t_ready_us=2.7087, ready_excursion_v=0.049864, level_v=3.3153, ripple_period_us=1.1664, ready_err_pct=0.13551, droop_mv=38.508, recover_ns=52.678, reset_err_mv=2.7132, reset_worst_column=61, vmin_v=3.2768, vmax_v=3.3299, bias_ratio=1.0525, vdda_peak_ma=5.0586, vdda_slew_ma_ns=5.2222, vdda_peak_ready_ma=1.278, vdda_slew_ready_ma_ns=2.36, tail_discharge_us=0.97926, tail_ready_v=6.6211e-08, tail_rowg_v=-1.0516e-05, t_entry_us=6.5574, vdev_max_v=3.4803, vdev_devices=552, vnode_min_v=-0.19602, tail_node_min_v=-0.18761, vjunction_max_v=0.2612 |
+| ss_lovdd_hot | ready_pulses_early=0, t_ready_us=3.56, ready_excursion_v=0.052726, level_v=3.313, ripple_period_us=1.4177, ready_err_pct=0.18752, droop_mv=32.981, recover_ns=59.812, reset_err_mv=1.8694, reset_worst_column=61, vmin_v=3.28, vmax_v=3.3261, bias_ratio=1.0114, vdda_peak_ma=3.2878, vdda_slew_ma_ns=4.8067, vdda_peak_ready_ma=0.93183, vdda_slew_ready_ma_ns=1.5029, tail_discharge_us=1.5448, tail_ready_v=8.0508e-09, tail_rowg_v=-8.7119e-06, t_entry_us=8.2667, vdev_max_v=3.4707, vdev_devices=552, vnode_min_v=-0.20462, tail_node_min_v=-0.20321, vjunction_max_v=0.24833 |
+| ff_hivdd_cold | ready_pulses_early=0, t_ready_us=1.7583, ready_excursion_v=0.070598, level_v=3.3281, ripple_period_us=2.6552, ready_err_pct=0.33013, droop_mv=51.327, recover_ns=18.505, reset_err_mv=2.3905, reset_worst_column=61, vmin_v=3.2768, vmax_v=3.3561, bias_ratio=1.1268, vdda_peak_ma=8.6728, vdda_slew_ma_ns=11.118, vdda_peak_ready_ma=2.0872, vdda_slew_ready_ma_ns=3.7407, tail_discharge_us=0.53999, tail_ready_v=3.0693e-11, tail_rowg_v=-9.2061e-06, t_entry_us=9.4964, vdev_max_v=3.5543, vdev_devices=552, vnode_min_v=-0.23689, tail_node_min_v=-0.23624, vjunction_max_v=0.28218 |
+| ss_bcs | ready_pulses_early=0, t_ready_us=2.7595, ready_excursion_v=0.064182, level_v=3.3166, ripple_period_us=0.9224, ready_err_pct=0.047225, droop_mv=33.429, recover_ns=41.456, reset_err_mv=2.3431, reset_worst_column=61, vmin_v=3.2831, vmax_v=3.3288, bias_ratio=1.003, vdda_peak_ma=4.1469, vdda_slew_ma_ns=4.1617, vdda_peak_ready_ma=1.2672, vdda_slew_ready_ma_ns=2.6622, tail_discharge_us=0.89553, tail_ready_v=1.156e-11, tail_rowg_v=-9.2983e-06, t_entry_us=5.894, vdev_max_v=3.4831, vdev_devices=552, vnode_min_v=-0.23834, tail_node_min_v=-0.23546, vjunction_max_v=0.26643 |
+| ff_wcs | ready_pulses_early=0, t_ready_us=2.0586, ready_excursion_v=0.058486, level_v=3.3265, ripple_period_us=3.9977, ready_err_pct=0.21933, droop_mv=50.352, recover_ns=28.744, reset_err_mv=1.8824, reset_worst_column=61, vmin_v=3.2761, vmax_v=3.3546, bias_ratio=1.1034, vdda_peak_ma=6.6341, vdda_slew_ma_ns=6.1707, vdda_peak_ready_ma=1.5955, vdda_slew_ready_ma_ns=2.1042, tail_discharge_us=0.9773, tail_ready_v=6.3126e-08, tail_rowg_v=-8.772e-06, t_entry_us=12.989, vdev_max_v=3.5543, vdev_devices=552, vnode_min_v=-0.20325, tail_node_min_v=-0.20325, vjunction_max_v=0.29552 |
