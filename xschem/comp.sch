@@ -335,23 +335,23 @@ C {sg13g2_pr/cap_cpara.sym} 1440 2400 0 0 {name=CW4 model=cparasitic C=3f spicep
 C {lab_pin.sym} 1440 2370 0 0 {name=lw4a sig_type=std_logic lab=y}
 C {lab_pin.sym} 1440 2430 0 0 {name=lw4b sig_type=std_logic lab=VSS}
 T {wire estimate, 3 ff} 1380 2450 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1820 2400 0 0 {name=CW5 model=cparasitic C=3f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1820 2400 0 0 {name=CW5 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 1820 2370 0 0 {name=lw5a sig_type=std_logic lab=xb}
 C {lab_pin.sym} 1820 2430 0 0 {name=lw5b sig_type=std_logic lab=VSS}
-T {wire estimate, 3 ff} 1760 2450 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2200 2400 0 0 {name=CW6 model=cparasitic C=3f spiceprefix=X}
+T {wire estimate, 5 ff: the hysteresis loop regenerates through it, and 3 ff stopped a run} 1760 2450 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2200 2400 0 0 {name=CW6 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 2200 2370 0 0 {name=lw6a sig_type=std_logic lab=x2}
 C {lab_pin.sym} 2200 2430 0 0 {name=lw6b sig_type=std_logic lab=VSS}
-T {wire estimate, 3 ff} 2140 2450 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 300 2620 0 0 {name=CW7 model=cparasitic C=3f spiceprefix=X}
+T {wire estimate, 5 ff, as xb} 2140 2450 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 300 2620 0 0 {name=CW7 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 300 2590 0 0 {name=lw7a sig_type=std_logic lab=h}
 C {lab_pin.sym} 300 2650 0 0 {name=lw7b sig_type=std_logic lab=VSS}
-T {wire estimate, 3 ff} 240 2670 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 680 2620 0 0 {name=CW8 model=cparasitic C=3f spiceprefix=X}
+T {wire estimate, 5 ff, as xb} 240 2670 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 680 2620 0 0 {name=CW8 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 680 2590 0 0 {name=lw8a sig_type=std_logic lab=hs}
 C {lab_pin.sym} 680 2650 0 0 {name=lw8b sig_type=std_logic lab=VSS}
-T {wire estimate, 3 ff} 620 2670 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1060 2620 0 0 {name=CW9 model=cparasitic C=3f spiceprefix=X}
+T {wire estimate, 5 ff, as xb} 620 2670 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1060 2620 0 0 {name=CW9 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 1060 2590 0 0 {name=lw9a sig_type=std_logic lab=on}
 C {lab_pin.sym} 1060 2650 0 0 {name=lw9b sig_type=std_logic lab=VSS}
-T {wire estimate, 3 ff} 1000 2670 0 0 0.2 0.2 {}
+T {wire estimate, 5 ff, as xb} 1000 2670 0 0 0.2 0.2 {}

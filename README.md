@@ -151,7 +151,7 @@ bench) at the three corners, and catches both planted faults (`tests/faults/`): 
 to the other top plate in the schematic and the layout alike, caught by the junction row, and one well tie drawn to
 VBOOST in the layout, caught by LVS.
 
-| Figure (extracted layout, build/layout/doubler.gds and build/extracted/doubler_nf.spice, commit 63c97c2) | Value |
+| Figure (extracted layout, build/layout/doubler.gds and build/extracted/doubler_nf.spice, commit 89dcf17) | Value |
 |---|---|
 | Area, 665.3 um by 129.5 um (um2) | 86,156 |
 | Wiring and coupling capacitance of the fine top plates tfa, tfb (fF) | 127.2, 128.0 |

@@ -78,13 +78,15 @@ power-down (300 ns) wakes faster, because the divider stays closed.
 78 kHz, so no spacing beyond the row rate is needed. ROWG follows ROW with the row driver's delay and returns to 0 V
 in power-down.
 
-**What VBOOST may load.** VBOOST is meant for the row gate line through ROWG and for gate loads. The charge per row
-reset of the characterised load (64 switches and 1 pF of line) sets the droop; a larger gate load raises the droop
-roughly in proportion to its charge against the 150 pF reservoir. No DC load may be connected: the fine pair's
-ceiling at 1.71 V is a few tens of millivolts above the rising trip, and a DC current of a few microamps lowers it
-below the trip. VBOOST must not be driven from outside.
+**What VBOOST may load.** VBOOST is meant for the row gate line through ROWG and for gate loads. The droop scales
+with the charge of one reset against the 150 pF reservoir, so a larger gate load raises it roughly in proportion.
+The doubler is characterised with the divider's 3.4 uA as its only DC load, and the fine pair's ceiling is then at
+least 3.36 V at every corner against a rising trip near 3.30 V. A DC load beyond that eats into this margin and must
+be checked against the doubler bench before it is connected. VBOOST must not be driven from outside.
 
 **VREF.** VREF drives gates only. The regulated level scales with it (3.3 V at 1.2 V).
 
-**Decoupling.** The characterisation bench feeds VDDA through 0.5 ohm with 100 pF of on-chip decoupling. The pump's
-VDDA current peaks at about 6 mA at the PD release and stays under 1 mA in regulation.
+**Decoupling.** The characterisation bench feeds VDDA through 0.5 ohm with 100 pF of on-chip decoupling. The VDDA
+current is largest just after the PD release, when the plate drivers' PD switches close and both pairs start to pump
+(up to 8.7 mA at ff, 1.89 V, -20 C in doc/crossings.md), and its rate of change from READY on stays within the
+limit of the table above.

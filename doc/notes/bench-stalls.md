@@ -131,3 +131,28 @@ finished every run: the three nominal top runs, all twelve mismatch samples (tt 
 "Before" is the CI of commit 81db463. Every figure agrees within its tolerance. The circuit in the second column
 also has the divider's foot held closed until VBOOST is discharged and lgate's VDDLS detector, which act only at
 power-down and release.
+
+## The comparator's output loop at 5 fF
+
+The clean-clone CI of commit 2f9907f stopped one of the twelve mismatch runs (tt sample 1) at 4.07872 us, "timestep
+too small", cause unrecorded: x2 falling from 1.8 to 0.38 V, xb rising, PUMP rising through 0.59 V, with the pump
+decision of a regulating output (the same event as the stops of design review E5). A copy of that run folder with
+its `.spiceinit` stopped at the same timepoint. Further copies got capacitors in the comparator that carry no charge
+until 4.0 us (each from its node to a far end that a B source holds at the node's voltage until then and releases to
+VSS with a 2 ns time constant), so every timepoint up to 4.0 us is that of the stopped run.
+
+| Added from 4.0 us | Outcome |
+|---|---|
+| none | stops at 4.07872 us |
+| 3 fF on xb, x2, on, h and hs | finishes (t_ready 2.1589 us, droop 46.86 mV, vmin 3.2694 V) |
+| 2 fF on xb, x2, on, h and hs | finishes (the same figures within 0.7 ns of recovery) |
+| 3 fF on those five and on o1, o2, x and y | passes 4.08 us and stops at 9.70202 us, at the same kind of event |
+
+The loop that closes through the hysteresis devices (x2 and xb to h, then o1 and o2) is what regenerates at the
+decision, and its output-side nodes are the ones that needed more capacitance, while more on the slow nodes x and y
+only moves the event. xb, x2, on, h and hs now carry 5 fF each, within the 3.7 to 5.7 fF that the drawn doubler's
+smallest nodes extract at, and x, y, o1 and o2 keep theirs, so the delay of the second stage is unchanged.
+
+The comp bench then reads a delay of 21.2 ns at tt and 24.9 ns at ss_cold for 5 mV, against 20.5 and 23.8 ns with
+3 fF, and a hysteresis of 9.17 and 8.39 mV (`signoff sim signoff/benlift.toml comp --corner C --samples 0`, runs
+comp5-tt and comp5-ss of the tree of this change, schematic).
