@@ -247,9 +247,13 @@ open, the fix is not built yet and the finding stands.
        read at its pin; the cause inside the VDDA stop was not taken apart. The comparator's delay for 5 mV is now
        20.5 ns at tt and 23.8 ns at ss_cold, over the 20 ns budget, and the controller still counts firings on
        PUMP, because counting on LPUMP put the row on a pump packet and made the bench easier; both are listed in
-       signoff/pending (doc/notes/bench-stalls.md).
+       signoff/pending (doc/notes/bench-stalls.md). With the redrawn doubler, the CI of commit 2f9907f stopped tt
+       sample 1 at the comparator's decision again; a copy of that run that keeps every timepoint up to 4.0 us
+       finishes with 2 or 3 fF more on the output-side nodes of the hysteresis loop, which now carry 5 fF each
+       (delay 21.2 ns at tt and 24.9 ns at ss_cold).
      - The clean-clone CI of commit 6861ccd: every top run, all twelve mismatch samples and the avg run finish, and
-       ripple_low_mc, ripple_peak_mc and avg_current (20.81 uA) are met.
+       ripple_low_mc, ripple_peak_mc and avg_current (20.81 uA) are met. The clean-clone CI of commit 715ef61 on the
+       redrawn doubler.
    * - E2
      - Wake-up at ss, 1.71 V, 85 C was 4.61 us nominal and reached 5.06 us over eight mismatch draws, because the
        fine pair's ceiling there, 3.343 V on the clkgen-driven doubler bench, sat only about 40 mV over the rising

@@ -62,7 +62,31 @@ charge before the comparator sees the droop.
 
 ## Curves
 
-<!-- curves -->
+The curves are drawn by committed scripts from the run folders of the clean-clone CI named in the table above
+(`doc/plot_datasheet.py` from the top bench at tt, ss_cold and ff_hot, `doc/plot_model.py` from the model bench at
+the same corners), except the regulation spread, which `doc/plot_spread.py` draws from doc/regulation-spread.md
+(`make spread`, schematic), and the layout, which `doc/plot_layout.py` draws from the built GDS.
+
+Wake-up from PD release on a discharged VBOOST, with READY (transistors, doubler extracted):
+
+![Wake-up](wake.png)
+
+One row reset after READY, with the droop and the recovery of VBOOST and the row gate line (transistors, doubler
+extracted):
+
+![Row reset](row_reset.png)
+
+Wake-up in the model and on transistors at each corner:
+
+![Model against transistors](model_wake.png)
+
+Trip points of the comparator referred to VBOOST over mismatch, mean and 3 sigma, against the output window:
+
+![Regulation spread](regulation_spread.png)
+
+The drawn doubler core:
+
+![Doubler layout](doubler_layout.png)
 
 ## Application notes
 
