@@ -46,3 +46,15 @@ C {lab_pin.sym} 2220 70 0 1 {name=l22 sig_type=std_logic lab=x2}
 C {lab_pin.sym} 2220 130 0 1 {name=l23 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2220 100 0 1 {name=l24 sig_type=std_logic lab=VSS}
 T {minimum} 2140 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 300 300 0 0 {name=CW1 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 300 270 0 0 {name=lw1a sig_type=std_logic lab=Y}
+C {lab_pin.sym} 300 330 0 0 {name=lw1b sig_type=std_logic lab=VSS}
+T {wire estimate, 3 ff: pump crosses the nmos threshold here with the output and stack nodes unloaded, and a run stopped} 240 350 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 680 300 0 0 {name=CW2 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 680 270 0 0 {name=lw2a sig_type=std_logic lab=x1}
+C {lab_pin.sym} 680 330 0 0 {name=lw2b sig_type=std_logic lab=VSS}
+T {wire estimate, 3 ff} 620 350 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1060 300 0 0 {name=CW3 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 1060 270 0 0 {name=lw3a sig_type=std_logic lab=x2}
+C {lab_pin.sym} 1060 330 0 0 {name=lw3b sig_type=std_logic lab=VSS}
+T {wire estimate, 3 ff} 1000 350 0 0 0.2 0.2 {}

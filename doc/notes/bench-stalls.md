@@ -156,3 +156,22 @@ smallest nodes extract at, and x, y, o1 and o2 keep theirs, so the delay of the 
 The comp bench then reads a delay of 21.2 ns at tt and 24.9 ns at ss_cold for 5 mV, against 20.5 and 23.8 ns with
 3 fF, and a hysteresis of 9.17 and 8.39 mV (`signoff sim signoff/benlift.toml comp --corner C --samples 0`, runs
 comp5-tt and comp5-ss of the tree of this change, schematic).
+
+## clkgen's decision gate
+
+The clean-clone CI of commit 7bc948d, with those loads, stopped the nominal top run at tt at 3.74807 us at the same
+kind of event: x2 falling, PUMP rising through 0.52 V. PUMP there crosses the threshold of the NMOS input of
+clkgen's decision gate (the OAI21 that takes PUMP, the forced decision and EN), whose output dn and stack nodes had no
+wire load, and dn and the PMOS stack node were kicked 8 mV over VDDA in the last points. Copies of the run that keep
+every timepoint up to 3.7 us gave these outcomes.
+
+| Added from 3.7 us | Outcome |
+|---|---|
+| none | stops at 3.74807 us |
+| 3 fF on the OAI21's output and both stack nodes | finishes |
+| 3 fF more on the comparator's xb, x2, on, h and hs | finishes |
+| 20 fF more on PUMP | finishes |
+
+Every one of these passes this stop, so the runs do not single out a cause. The comparator's loop nodes already moved
+one stop to another, so the OAI21 now carries 3 fF on its output and stack nodes, as a drawn gate would, and the
+comparator keeps 5 fF.
