@@ -250,9 +250,10 @@ open, the fix is not built yet and the finding stands.
        signoff/pending (doc/notes/bench-stalls.md). With the redrawn doubler, the CI of commit 2f9907f stopped tt
        sample 1 at the comparator's decision again; a copy of that run that keeps every timepoint up to 4.0 us
        finishes with 2 or 3 fF more on the output-side nodes of the hysteresis loop, which now carry 5 fF each
-       (delay 21.2 ns at tt and 24.9 ns at ss_cold).
+       (delay 21.2 ns at tt and 24.9 ns at ss_cold). The next CI stopped the nominal tt run as PUMP crossed the
+       threshold of clkgen's decision gate, whose output and stack nodes now carry 3 fF as well.
      - The clean-clone CI of commit 6861ccd: every top run, all twelve mismatch samples and the avg run finish, and
-       ripple_low_mc, ripple_peak_mc and avg_current (20.81 uA) are met. The clean-clone CI of commit 7bc948d on the
+       ripple_low_mc, ripple_peak_mc and avg_current (20.81 uA) are met. The clean-clone CI of commit f6c30d4 on the
        redrawn doubler.
    * - E2
      - Wake-up at ss, 1.71 V, 85 C was 4.61 us nominal and reached 5.06 us over eight mismatch draws, because the

@@ -314,6 +314,12 @@ crossings of the specification's ranges (doc/crossings.md). The spread in doc/re
 commit 81db463 from the schematics, with the comparator's 16-unit bias string, the lower tap capacitors returned to
 VSS and the spread bench started from 0 V in power-down (doc/notes/spread-bench-taps.md).
 
+The datasheet's table and curves come from the run folders of a CI run: `python3 doc/datasheet.py doc/datasheet.md
+RUN LABEL signoff/benlift.toml build/signoff/benlift/spec/values.csv signoff/doubler.toml
+build/signoff/doubler/spec/values.csv` rewrites its characteristics section, `python3 doc/plot_datasheet.py
+build/signoff/benlift/spec/top doc` draws doc/wake.png and doc/row_reset.png, and `python3 doc/plot_model.py
+build/signoff/benlift/spec/model doc/model_wake.png` the model against the transistors.
+
 `bash .ci/run` is the whole check that CI runs: it builds everything, runs `make test`, runs `signoff run` on each
 configuration in `signoff/` and prints the open items. `signoff sim signoff/benlift.toml BENCH --corner tt
 --samples 0` runs one bench at one corner while designing.
