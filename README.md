@@ -31,59 +31,39 @@ layout as Magic extracts it (devices, wiring capacitance and coupling; `layout/d
 each device joined as in the schematic (`layout/merge_fingers.py`). Every analog block is transistors. In the top,
 avg and cycle benches the sequencer runs as its synthesised gate netlist on the kit's Verilog cell models under
 d_cosim (Icarus), with the shifters and lgate as transistors on both sides; the wake, wake_late and pd benches run
-its netlist of kit cells as transistors. Runs: `bash .ci/run` on a clean clone of commit 6861ccd (`signoff run
-signoff/benlift.toml`); the clean-clone CI of commit 9766814, whose circuit and benches are those of this commit
-(the cycle bench runs 0.1 us longer), gave an identical table of figures. Single-threaded ngspice runs, fixed
-seeds. Every one of the twelve mismatch runs finished.
+its netlist of kit cells as transistors. The model's figures are the model's, with its parameters from block decks
+at the same corner. Runs: `bash .ci/run` on a clean clone of commit f6c30d4 (`signoff run signoff/benlift.toml`),
+single-threaded ngspice runs, fixed seeds. This is the short form: the datasheet (doc/datasheet.md) gives every row
+with its minimum, typical and maximum value, the curves and the application notes.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Mismatch, 4 samples a corner |
 |---|---|---|---|---|---|
-| Reset node error after the pulse (mV) | at most 20 | 2.06 | 1.92 | 2.25 | greatest 2.31 (ff_hot sample 1) |
-| PD release to READY (us) | at most 5 (2 at tt, stretch) | 2.46 | 3.66 | 2.06 | greatest 3.81 (ss_cold sample 1) |
-| Output at READY against its level (%) | at most 2 | 0.16 | 0.03 | 0.44 | greatest 0.59 (ff_hot sample 4) |
-| Regulated level (V) | | 3.319 | 3.314 | 3.321 | |
-| Droop per row reset (mV) | at most 100 | 38.4 | 31.2 | 43.9 | greatest 45.8 (ff_hot sample 1) |
-| Row edge to within 20 mV of the level (ns) | at most 300 | 40 | 79 | 48 | greatest 111 (ss_cold sample 1) |
-| Output lower edge after READY (V) | at least 3.2 | 3.280 | 3.283 | 3.277 | least 3.262 (ff_hot sample 2) |
-| Output peak from PD release (V) | at most 3.6 | 3.333 | 3.323 | 3.347 | greatest 3.349 (ff_hot sample 1) |
-| Comparator bias at EN over its final value | at least 0.9 | 1.05 | 1.01 | 1.10 | |
-| READY excursion before its edge, supply ramp included (V) | within 0.2 (own row) | 0.085 | 0.097 | 0.111 | |
-| The same on the wake bench (V) | within 0.2 (own row) | 0.052 | 0.056 | 0.044 | |
-| Largest voltage between two terminals of any of the 527 devices (V) | at most 3.6 (own row) | 3.427 | 3.376 | 3.495 | greatest 3.499 (ff_hot sample 3) |
-| Lowest node of the macro (V) | at least -0.3 (own row) | -0.195 | -0.236 | -0.194 | least -0.240 (ss_cold sample 4) |
-| Peak VDDA pin current, PD release to PD asserted (mA) | | 5.74 | 4.62 | 6.70 | |
-| Largest rate of change of the VDDA pin current over 100 ps, same window (mA/ns) | | 6.8 | 6.0 | 7.3 | |
-| Peak VDDA pin current, READY to PD's edge (mA) | | 0.47 | 0.38 | 0.72 | |
-| Largest rate of change over 100 ps, READY to PD's edge (mA/ns) | at most 10 (own row) | 1.4 | 0.9 | 1.4 | |
-| PD asserted to VBOOST below 0.1 V (us) | at most 5 (own row) | 0.90 | 1.11 | 0.77 | |
-| READY and ROWG at the end of the tail (V) | within 0.1 (own rows) | 0.000, -0.000 | 0.000, -0.000 | 0.000, -0.000 | |
-| Lowest node from PD asserted (V) | at least -0.3 (own row) | -0.172 | -0.209 | -0.194 | |
-| PD release to READY, kit-cell sequencer alone (us) | at most 5 (own row) | 1.36 | 1.36 | 1.36 | |
-| Power-down current over a row period, both supplies, entered from a charged VBOOST (nA) | at most 50 at ff_hot | | | 8.69 | |
-| Average current over a row period (uA) | at most 40 at tt | 20.81 | | | |
-| Reset noise on the far node, an estimate from .noise (uV rms) | at most 75 (stretch) | 65.3 | | | |
+| Reset node error after the pulse (mV) | at most 20 | 2.1 | 1.9 | 2.3 |  |
+| PD release to READY (us) | at most 5 (2 at tt, stretch) | 2.159 | 2.960 | 1.909 |  |
+| Output at READY against its level (%) | at most 2 | 0.25 | 0.18 | 0.74 |  |
+| Droop per row reset (mV) | at most 100 | 45.9 | 32.7 | 50.7 |  |
+| Row edge to within 20 mV of the level (ns) | at most 300 | 26 | 38 | 20 |  |
+| Output lower edge after READY (V) | at least 3.2 | 3.278 | 3.283 | 3.274 | least 3.265 (ff_hot sample 1) |
+| Output peak from PD release (V) | at most 3.6 | 3.346 | 3.329 | 3.360 | greatest 3.370 (ff_hot sample 2) |
+| Largest voltage between two terminals of any device (V) | at most 3.6 (own row) | 3.483 | 3.470 | 3.549 |  |
+| Lowest node of the macro (V) | at least -0.3 (own row) | -0.228 | -0.236 | -0.203 |  |
+| Largest p+ to n-well forward bias (V) | at most 0.3 (own row) | 0.267 | 0.267 | 0.288 | greatest 0.291 (ff_hot sample 3) |
+| Comparator bias at EN over its final value | at least 0.9 | 1.05 | 1.01 | 1.09 |  |
+| PD asserted to VBOOST below 0.1 V (us) | at most 5 (own row) | 0.91 | 1.10 | 0.80 |  |
+| Power-down current, both supplies (nA) | at most 50 at ff_hot |  |  | 7.51 |  |
+| Average current over a row period, both supplies (uA) | at most 40 at tt | 21.17 |  |  |  |
+| Reset noise on the far node, an estimate from .noise (uV rms) | at most 75 (stretch) | 65.3 |  |  |  |
+| Model wake-up time against the transistors (%) | at most 15 | 0.035 | 0.031 | 0.033 |  |
+| Model's worst droop over 50 ripple phases and 512 rows (mV) | at most 100 (own row) | 44.3 | 30.9 | 47.3 |  |
 
 The cycle bench asserts PD from regulation twice, for 300 ns and until the divider's foot has opened (released
 0.5 us after that), and judges each wake-up as the specification judges the wake from cold, with a row reset in the
 2 us after READY (doc/notes/divider-foot-pd.md). The wake_late bench brings VDDL up 1 us after the PD release
-(doc/notes/lgate-supply-order.md). Both are rows of the project's own.
-
-| Figure (own rows) | Limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| PD release to READY after a 300 ns PD (us) | at most 5 | 1.89 | 2.84 | 1.74 |
-| PD release to READY after the full discharge (us) | at most 5 | 2.39 | 3.42 | 2.00 |
-| Output at READY against the level before the 300 ns PD (%) | at most 2 | 0.07 | 0.21 | 0.06 |
-| Output at READY against the level before the full discharge (%) | at most 2 | 0.12 | 0.33 | 0.05 |
-| Lowest output over 2 us after READY, row included, 300 ns PD (V) | at least 3.2 | 3.294 | 3.284 | 3.281 |
-| Lowest output over 2 us after READY, row included, full discharge (V) | at least 3.2 | 3.289 | 3.275 | 3.285 |
-| RSTNL over VDDLS as VDDLS passes 90% of VDDL, VDDL late | at most 0.1 | 0.0007 | 0.0004 | 0.0003 |
-| READY after the first skip and its count, VDDL late (ns) | at least 0 | 2.1 | 3.6 | 1.5 |
-| READY excursion before its edge, VDDL late (V) | within 0.2 | 0.057 | 0.072 | 0.043 |
-| EN before its edge, VDDL late (V) | at most 0.2 | 0.034 | 0.037 | 0.030 |
+(doc/notes/lgate-supply-order.md). Both are rows of the project's own, and their figures are in the datasheet.
 
 Every locked row that has a bench is met at the three corners and over the twelve mismatch samples on the extracted
-doubler, and every row of the project's own is met. Every run of CI finished: the regenerative cells carry wire
-loads estimated as a drawn cell would have them, and the bench's VDDA has the chip's 100 pF of decoupling behind its
+doubler, and every row of the project's own is met. Every run of CI finished: the regenerative cells and clkgen's decision gate carry
+wire loads estimated as a drawn cell would have them, and the bench's VDDA has the chip's 100 pF of decoupling behind its
 0.5 ohm, with the macro's current read at its pin (doc/notes/bench-stalls.md). The wake-up stretch row (2 us at tt)
 is missed at 2.16 us. `signoff/pending` lists the bench controller's firing count, the comparator's delay against
 its 20 ns budget, the routed sequencer netlist that the transistor benches do not simulate yet and the CPU target
@@ -211,33 +191,18 @@ four iterations.
 
 ### Simulation cost
 
-In the clean-clone CI run of commit 6861ccd (`CI=true bash .ci/run` with an empty HOME under `/usr/bin/time`,
-nothing else running on the 8-core AMD EPYC machine) one top run took 272 to 304 CPU seconds at tt, 349 to 381 s at
-ss_cold and 250 to 274 s at ff_hot, nominal and mismatch samples together, the avg run 577 s, and the cycle bench
-538 s at tt, 813 s at ss_cold and 434 s at ff_hot. The whole `.ci/run` took 25.6 minutes of
-wall time, with a CPU sum of 143.7 minutes (8,577 s user and 43 s system time of `.ci/run` and all its children);
-on a 2-core machine that is about 72 minutes of wall time. The clean-clone CI of commit 9766814 took 24.6 minutes
-and 141.1 CPU minutes (8,427 s user and 40 s system time) on the same machine. Machines of this kind differ up to twice in speed. The
-sum is under 150 minutes and the avg run under 10, but a top run at ss_cold is over 6 minutes, so that target stays in
-`signoff/pending`.
-
-The latest clean-clone CI, of commit b6360ef (the same circuit and benches, with the doubler wake bench and the
-junction figure added), took 39.5 minutes of wall time and a CPU sum of 224.9 minutes (13,432 s user and 67 s
-system time) on the same 8-core AMD EPYC machine, with nothing else running, exit 0. Its top runs took 385 to 428 s
-at tt and ff_hot and 497 to 653 s at ss_cold, the avg run 843 s and the cycle runs 648 to 1,210 s, about 1.5 times
-the times above for the same decks. The machine itself was slower that day: the doubler_short run at ss_cold took
-40.3 s at 15:09 and 48.4 s at 20:26 with the machine idle both times. The sum is over the 200 CPU minutes allowed,
-and on a 2-core machine twice as slow the run would take about 225 minutes, over CI's 120, so the CPU row in
-`signoff/pending` carries these figures. The earlier CI of commit 9b11b71 took 23.3 minutes and 126.8 CPU minutes, with top runs of 341 to
-476 s. Device evaluation is about 80% of a run; the settings that would save 6 to 10% each move recover_ns, vmax_v or
-t_ready_us by more than the agreement tolerance (doc/notes/bench-cpu.md).
-
-![Top bench at tt](doc/top_tt.png)
-
-The plot shows the top bench at tt (its run in the CI of commit 6861ccd, made by `doc/plot_top.py` from its
-waveforms): VBOOST from power-down
-release through READY, the row reset and the power-down tail, the row gate line and the far integration node, and
-READY.
+The clean-clone CI of commit f6c30d4 (`CI=true bash .ci/run` with an empty HOME under `/usr/bin/time`, nothing else
+running on the 8-core AMD EPYC machine) took 53.2 minutes of wall time and a CPU sum of 298.6 minutes (17,795 s
+user and 122 s system time of `.ci/run` and all its children), exit 0. One top run took 569 to 636 s at tt, 549 to
+597 s at ss_cold and 458 to 555 s at ff_hot, nominal and mismatch samples together, the avg run 898 s, the cycle bench
+870, 1,164 and 723 s at tt, ss_cold and ff_hot, and the model bench's transistor run to READY 184 s at tt. The
+fifteen top runs alone are about 140 CPU minutes. The sum is over the 200 CPU minutes allowed and over the 150 of the
+plan, and a top run is over its 6-minute target at every corner, so `signoff/pending` carries these figures
+(cpu_budget). On a 2-core machine twice as slow the run would take well over CI's 120 minutes. For comparison, the
+clean-clone CI of commit 6861ccd, with the 8 pF fine pair and no model, logic or flow bench, took 25.6 minutes and
+143.7 CPU minutes on the same kind of machine, with top runs of 250 to 381 s. Device evaluation is about 80% of a
+run; the settings that would save 6 to 10% each move recover_ns, vmax_v or t_ready_us by more than the agreement
+tolerance (doc/notes/bench-cpu.md).
 
 ## Pins
 
