@@ -151,7 +151,8 @@ VSS with a 2 ns time constant), so every timepoint up to 4.0 us is that of the s
 The loop that closes through the hysteresis devices (x2 and xb to h, then o1 and o2) is what regenerates at the
 decision, and its output-side nodes are the ones that needed more capacitance, while more on the slow nodes x and y
 only moves the event. xb, x2, on, h and hs now carry 5 fF each, within the 3.7 to 5.7 fF that the drawn doubler's
-smallest nodes extract at, and x, y, o1 and o2 keep theirs, so the delay of the second stage is unchanged.
+smallest nodes extract at, and x, y, o1 and o2 keep theirs, so the slow second stage is not loaded further; the
+whole delay still grows by 0.7 to 1.1 ns (below).
 
 The comp bench then reads a delay of 21.2 ns at tt and 24.9 ns at ss_cold for 5 mV, against 20.5 and 23.8 ns with
 3 fF, and a hysteresis of 9.17 and 8.39 mV (`signoff sim signoff/benlift.toml comp --corner C --samples 0`, runs
