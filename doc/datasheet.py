@@ -36,6 +36,11 @@ SOURCES = {
     "flow": "routed layout (OpenROAD)",
 }
 
+# bench conditions that the row's wording leaves out
+CONDITIONS = {
+    "pd_current": "with CLK running at 20 MHz",
+}
+
 
 class DatasheetError(Exception):
     pass
@@ -109,11 +114,14 @@ def table(configs):
             if name in seen:
                 continue
             seen.add(name)
+            about = row.get("about", name)
+            if name in CONDITIONS:
+                about = f"{about}, {CONDITIONS[name]}"
             found = values.get(name)
             bench = row["figure"].split(".")[0]
             source = SOURCES.get(bench, "")
             if not found:
-                lines.append(f"| {row.get('about', name)} | {limit(row)} | | | | {row.get('unit', '')} | not run | {source} |")
+                lines.append(f"| {about} | {limit(row)} | | | | {row.get('unit', '')} | not run | {source} |")
                 continue
             numbers = [value for _, value in found]
             typical = [value for where, value in found if where == "tt"]
@@ -125,7 +133,7 @@ def table(configs):
             else:
                 worst = ""
             cells = [
-                row.get("about", name), limit(row), number(low), number(typical[0]) if typical else "",
+                about, limit(row), number(low), number(typical[0]) if typical else "",
                 number(high), row.get("unit", ""), worst, source,
             ]
             lines.append("| " + " | ".join(cells) + " |")

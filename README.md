@@ -50,7 +50,7 @@ with its minimum, typical and maximum value, the curves and the application note
 | Largest p+ to n-well forward bias (V) | at most 0.3 (own row) | 0.267 | 0.267 | 0.288 | greatest 0.291 (ff_hot sample 3) |
 | Comparator bias at EN over its final value | at least 0.9 | 1.05 | 1.01 | 1.09 |  |
 | PD asserted to VBOOST below 0.1 V (us) | at most 5 (own row) | 0.91 | 1.10 | 0.80 |  |
-| Power-down current, both supplies (nA) | at most 50 at ff_hot |  |  | 7.51 |  |
+| Power-down current, both supplies, with CLK running at 20 MHz (nA) | at most 50 at ff_hot |  |  | 7.51 |  |
 | Average current over a row period, both supplies (uA) | at most 40 at tt | 21.17 |  |  |  |
 | Reset noise on the far node, an estimate from .noise (uV rms) | at most 75 (stretch) | 65.3 |  |  |  |
 | Model wake-up time against the transistors (%) | at most 15 | 0.035 | 0.031 | 0.033 |  |
@@ -229,13 +229,14 @@ up and RSTN releases the sequencer about 150 ns later. The release also waits fo
 when VDDL arrives after PD falls the sequencer still powers up in reset (doc/notes/lgate-supply-order.md). The
 sequencer waits 8 clock cycles for the bias and raises EN.
 
-Each pump decision is taken at a clock edge, at both edges of CLK, and a fired decision toggles one phase per pair,
-so it moves exactly one charge packet and the two bottom plates of a pair are never both high or both low. Both
-pairs pump from EN while the comparator watches a lower divider tap (trip about 3.14 V). The first skipped decision
-stops the coarse pair and moves the comparator to the final tap (trip 3.30 V), and only the fine pair regulates
-after that. READY rises about 11 cycles after the fine pair's first skip (the count of 8, the two-flop synchroniser on LPUMP and clkgen's decision latch), and a run of fired decisions restarts the count.
-The sequencer's clock stops once READY is high. A ROW rising edge forces a decision, so the pump starts to replace
-the row charge before the comparator sees the droop.
+Each pump decision is taken at a clock edge, at both edges of CLK, and a fired decision toggles one phase per pair, so
+it moves exactly one charge packet and the two bottom plates of a pair are never both high or both low. Both pairs
+pump from EN while the comparator watches a lower divider tap (trip about 3.14 V). The first skipped decision stops
+the coarse pair and moves the comparator to the final tap (trip 3.30 V), and only the fine pair regulates after that.
+READY rises about 11 cycles after the fine pair's first skip (the count of 8, the two-flop synchroniser on LPUMP and
+clkgen's decision latch). The count restarts only if every decision in it fires, so firing that begins later in the
+count does not delay READY. The sequencer's clock stops once READY is high. A ROW rising edge forces a decision, so
+the pump starts to replace the row charge before the comparator sees the droop.
 
 The macro is duty-cycled, and PD may be asserted from regulation and released at any time. The discharge switch
 takes VBOOST to VSS in about 1 us, and the divider's foot opens only once VBOOST is below about 0.8 V, so a short

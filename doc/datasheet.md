@@ -49,12 +49,12 @@ discharged to VSS, ROWG is low, the switched logic supply is off and READY is he
 supply comes up and the sequencer leaves reset about 150 ns later, waits 8 clock cycles for the comparator bias and
 enables the pump.
 
-Pump decisions are taken at both edges of CLK. A fired decision moves exactly one charge packet from each active
-pair. Both pairs pump from the enable while the comparator watches a lower divider tap (trip about 3.14 V). The first
+Pump decisions are taken at both edges of CLK. A fired decision moves exactly one charge packet from each active pair.
+Both pairs pump from the enable while the comparator watches a lower divider tap (trip about 3.14 V). The first
 skipped decision stops the coarse pair and moves the comparator to its final tap (rising trip about 3.30 V), and the
-fine pair alone regulates from then on. READY rises about 11 cycles after the fine pair's first skip, and a run of
-fired decisions restarts that count. A rising edge of ROW forces a decision, so the pump starts to replace the row's
-charge before the comparator sees the droop.
+fine pair alone regulates from then on. READY rises about 11 cycles after the fine pair's first skip. The count
+restarts only if every decision in it fires, so firing that begins later in the count does not delay READY. A rising
+edge of ROW forces a decision, so the pump starts to replace the row's charge before the comparator sees the droop.
 
 ## Electrical characteristics
 
@@ -77,7 +77,7 @@ of the worst value where the row has one bound. Every figure comes from that run
 | Output peak from PD release on | at most 3.6 | 3.33 | 3.35 | 3.36 | V | ff_hot | transistors, doubler extracted |
 | Output lower edge over mismatch, at every corner | at least 3.2 | 3.26 |  | 3.29 | V | ff_hot sample 1 | transistors, doubler extracted |
 | Output peak over mismatch, at every corner | at most 3.6 | 3.32 |  | 3.37 | V | ff_hot sample 2 | transistors, doubler extracted |
-| Power-down current, VDDA and VDDL together | at most 50 | 7.51 |  | 7.51 | nA | ff_hot | transistors, doubler extracted |
+| Power-down current, VDDA and VDDL together, with CLK running at 20 MHz | at most 50 | 7.51 |  | 7.51 | nA | ff_hot | transistors, doubler extracted |
 | Average current over a row period, VDDA and VDDL together, integration-node charge excluded | at most 40 | 21.17 | 21.17 | 21.17 | uA | tt | transistors, doubler extracted |
 | Model wake-up time against the transistor result at the same corner | at most 15 | 0.031 | 0.035 | 0.035 | % | tt | model |
 | Self-checking sequencer testbench failures | at most 0 | 0 | 0 | 0 |  | tt | RTL and gate netlist (Icarus) |
