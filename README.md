@@ -192,17 +192,19 @@ four iterations.
 ### Simulation cost
 
 The clean-clone CI of commit f6c30d4 (`CI=true bash .ci/run` with an empty HOME under `/usr/bin/time`, nothing else
-running on the 8-core AMD EPYC machine) took 53.2 minutes of wall time and a CPU sum of 298.6 minutes (17,795 s
-user and 122 s system time of `.ci/run` and all its children), exit 0. One top run took 569 to 636 s at tt, 549 to
-597 s at ss_cold and 458 to 555 s at ff_hot, nominal and mismatch samples together, the avg run 898 s, the cycle bench
-870, 1,164 and 723 s at tt, ss_cold and ff_hot, and the model bench's transistor run to READY 184 s at tt. The
-fifteen top runs alone are about 140 CPU minutes. The sum is over the 200 CPU minutes allowed and over the 150 of the
-plan, and a top run is over its 6-minute target at every corner, so `signoff/pending` carries these figures
-(cpu_budget). On a 2-core machine twice as slow the run would take well over CI's 120 minutes. For comparison, the
-clean-clone CI of commit 6861ccd, with the 8 pF fine pair and no model, logic or flow bench, took 25.6 minutes and
-143.7 CPU minutes on the same kind of machine, with top runs of 250 to 381 s. Device evaluation is about 80% of a
-run; the settings that would save 6 to 10% each move recover_ns, vmax_v or t_ready_us by more than the agreement
-tolerance (doc/notes/bench-cpu.md).
+running on the 8-core AMD EPYC machine) took 53.2 minutes of wall time and a CPU sum of 298.6 minutes (17,795 s user
+and 122 s system time of `.ci/run` and all its children), exit 0. One top run took 569 to 636 s at tt, 549 to 597 s at
+ss_cold and 458 to 555 s at ff_hot, nominal and mismatch samples together, the avg run 898 s, the cycle bench 870,
+1,164 and 723 s at tt, ss_cold and ff_hot, and the model bench's transistor run to READY 184 s at tt. The fifteen top
+runs alone are about 140 CPU minutes. The sum is over the 200 CPU minutes allowed and over the 150 of the plan, and a
+top run is over its 6-minute target at every corner, so `signoff/pending` carries these figures (cpu_budget). On a
+2-core machine twice as slow the run would take well over CI's 120 minutes. For comparison, the clean-clone CI of
+commit 6861ccd, with the 8 pF fine pair and no model, logic or flow bench, took 25.6 minutes and 143.7 CPU minutes on
+the same kind of machine, with top runs of 250 to 381 s. The clean-clone CI of commit a747f9f, whose circuit and
+benches are those of f6c30d4, took 40.9 minutes of wall time and a CPU sum of 234.1 minutes (13,947 s user and 100 s
+system time under bash's `time`, empty HOME, nothing else running on the 8-core AMD EPYC machine), exit 0, still over
+the 200 allowed. Device evaluation is about 80% of a run; the settings that would save 6 to 10% each move recover_ns,
+vmax_v or t_ready_us by more than the agreement tolerance (doc/notes/bench-cpu.md).
 
 ## Pins
 
