@@ -62,12 +62,12 @@ The cycle bench asserts PD from regulation twice, for 300 ns and until the divid
 (doc/notes/lgate-supply-order.md). Both are rows of the project's own, and their figures are in the datasheet.
 
 Every locked row that has a bench is met at the three corners and over the twelve mismatch samples on the extracted
-doubler, and every row of the project's own is met. Every run of CI finished: the regenerative cells and clkgen's decision gate carry
-wire loads estimated as a drawn cell would have them, and the bench's VDDA has the chip's 100 pF of decoupling behind its
-0.5 ohm, with the macro's current read at its pin (doc/notes/bench-stalls.md). The wake-up stretch row (2 us at tt)
-is missed at 2.16 us. `signoff/pending` lists the bench controller's firing count, the comparator's delay against
-its 20 ns budget, the routed sequencer netlist that the transistor benches do not simulate yet and the CPU target
-that is not met. The junction rows (junction_forward on the top bench,
+doubler, and every row of the project's own is met. Every run of CI finished: the regenerative cells and clkgen's
+decision gate carry wire loads estimated as a drawn cell would have them, and the bench's VDDA has the chip's 100 pF
+of decoupling behind its 0.5 ohm, with the macro's current read at its pin (doc/notes/bench-stalls.md). The wake-up
+stretch row (2 us at tt) is missed at 2.16 us. `signoff/pending` lists that stretch row, the bench controller's firing
+count, the comparator's delay against its 20 ns budget, the routed sequencer netlist that the transistor benches do
+not simulate yet and the CPU target that is not met. The junction rows (junction_forward on the top bench,
 doubler_junction on a doubler wake bench: the largest forward bias of a PMOS drain or source over its own n-well, at
 most 0.3 V) are met: the doubler's wells follow their plates through wide well-to-plate switches and small well
 capacitors (doc/notes/doubler-wells.md), clkgen holds every plate phase low in power-down and until EN
@@ -203,8 +203,9 @@ commit 6861ccd, with the 8 pF fine pair and no model, logic or flow bench, took 
 the same kind of machine, with top runs of 250 to 381 s. The clean-clone CI of commit a747f9f, whose circuit and
 benches are those of f6c30d4, took 40.9 minutes of wall time and a CPU sum of 234.1 minutes (13,947 s user and 100 s
 system time under bash's `time`, empty HOME, nothing else running on the 8-core AMD EPYC machine), exit 0, still over
-the 200 allowed. Device evaluation is about 80% of a run; the settings that would save 6 to 10% each move recover_ns,
-vmax_v or t_ready_us by more than the agreement tolerance (doc/notes/bench-cpu.md).
+the 200 CPU minutes allowed and over the 35-minute wall-time target. Device evaluation is about 80% of a run; the
+settings that would save 6 to 10% each move recover_ns, vmax_v or t_ready_us by more than the agreement tolerance
+(doc/notes/bench-cpu.md).
 
 ## Pins
 
